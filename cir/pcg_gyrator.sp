@@ -1,0 +1,25 @@
+.subckt pcg_gyrator PC PC_B IBIAS VDD VSS
+
+* BIAS MIRROR
+XMB   IBIAS IBIAS VSS   VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit diode for the DAC current
+XMT1  TAIL1 IBIAS VSS   VSS sg13_lv_nmos w=256u l=0.5u ng=128 as=37.7p ad=37.1p ps=294u pd=292u ; 128 units, 11 mA at code 15
+XMT2  TAIL2 IBIAS VSS   VSS sg13_lv_nmos w=32u l=0.5u ng=16 as=4.9p ad=4.6p ps=38u pd=37u ; 16 units for the M2 pair
+
+* M1 PAIR ON THE PHASES
+XM1A  PC   XB TAIL1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=15.1p ad=14.5p ps=126u pd=120u ; wide for low overdrive near the rails
+XM1B  PC_B XA TAIL1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=15.1p ad=14.5p ps=126u pd=120u
+
+* M2 PAIR SENSING THE PHASES
+XM2A  XA PC   TAIL2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
+XM2B  XB PC_B TAIL2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
+
+* PMOS LOAD AND COMMON MODE
+XMPA  XA XCM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u ; wide to lift the X common mode above the tail headroom
+XMPB  XB XCM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
+XRA   XA XCM VSS rppd w=0.5u l=20u b=0
+XRB   XB XCM VSS rppd w=0.5u l=20u b=0
+
+* INTEGRATING CAPACITOR
+XC1   XA XB cap_cmim w=7u l=7u
+
+.ends
