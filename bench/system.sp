@@ -45,9 +45,10 @@ xclk_in clk_in clk vddd 0 sg13g2_buf_1
 xdout_a_in dout_a_in dout_a vddd 0 sg13g2_buf_1
 xdout_b_in dout_b_in dout_b vddd 0 sg13g2_buf_1
 asample [clk_in dout_a_in dout_b_in reset] [d_clk d_dout_a d_dout_b d_reset] to_logic
-abist [d_clk d_dout_a d_dout_b d_reset] [d_din_a d_din_b
-+ d_good_a0 d_good_a1 d_good_a2 d_good_a3 d_good_a4 d_good_a5
-+ d_good_b0 d_good_b1 d_good_b2 d_good_b3 d_good_b4 d_good_b5] bist
+* d_cosim maps the first node of each list to the most significant bit of the port.
+abist [d_reset d_dout_b d_dout_a d_clk]
++ [d_good_b5 d_good_b4 d_good_b3 d_good_b2 d_good_b1 d_good_b0
++ d_good_a5 d_good_a4 d_good_a3 d_good_a2 d_good_a1 d_good_a0 d_din_b d_din_a] bist
 alaunch [d_din_a d_din_b] [data_a data_b] to_analog
 xdrive_a din_a data_a vddd 0 sg13g2_buf_1
 xdrive_b din_b data_b vddd 0 sg13g2_buf_1
@@ -56,7 +57,7 @@ acount [d_good_a0 d_good_a1 d_good_a2 d_good_a3 d_good_a4 d_good_a5
 + [good_a0 good_a1 good_a2 good_a3 good_a4 good_a5 good_b0 good_b1 good_b2 good_b3 good_b4 good_b5] to_analog
 
 .control
-save pc pc_b vdd clk din_a din_b i(vdd) i(vddd) i(vcc) i(vref_supply)
+save pc pc_b vdd vcc clk din_a din_b i(vdd) i(vddd) i(vcc) i(vref_supply)
 + good_a0 good_a1 good_a2 good_a3 good_a4 good_a5 good_b0 good_b1 good_b2 good_b3 good_b4 good_b5
 tran 10p 160n 0 10p
 
@@ -76,9 +77,6 @@ meas tran gb5 find v(good_b5) at=158n
 meas tran supply avg v(vdd) from=100n to=150n
 meas tran pc_swing pp v(pc) from=100n to=150n
 meas tran clk_swing pp v(clk) from=100n to=150n
-meas tran pc_mean avg v(pc) from=100n to=150n
-meas tran pc_b_mean avg v(pc_b) from=100n to=150n
-meas tran en_level avg v(en) from=100n to=150n
 let bit = supply/2
 let good_a = (ga0 gt bit) + 2*(ga1 gt bit) + 4*(ga2 gt bit) + 8*(ga3 gt bit) + 16*(ga4 gt bit) + 32*(ga5 gt bit)
 let good_b = (gb0 gt bit) + 2*(gb1 gt bit) + 4*(gb2 gt bit) + 8*(gb3 gt bit) + 16*(gb4 gt bit) + 32*(gb5 gt bit)
@@ -109,7 +107,19 @@ let setup_b_ps = 1e12*(pc_rise - din_b_edge)
 
 let range_setting = 0
 let code_setting = 3
-print bit_errors good_a good_b power_mw generator_mw load_mw freq_mhz setup_a_ps setup_b_ps range_setting code_setting
+print bit_errors
+print good_a
+print good_b
+print power_mw
+print generator_mw
+print load_mw
+print freq_mhz
+print setup_a_ps
+print setup_b_ps
+print range_setting
+print code_setting
+let swing_pct = 100*pc_swing/supply
+print swing_pct
 .endc
 
 .end

@@ -3,8 +3,8 @@
 * CROSS-COUPLED PAIRS
 XN1 PC PC_B TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u ; about 3x the gm the tank loss needs
 XN2 PC_B PC TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-XP1 PC PC_B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u ; twice the NMOS width for equal gm
-XP2 PC_B PC VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
+XP1 PC PC_B VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=6.09p ad=5.8p ps=50.6u pd=48u ; sources the gyrator M1 current as well as the tank loss
+XP2 PC_B PC VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=6.09p ad=5.8p ps=50.6u pd=48u
 
 * FOOTER
 XN3 TAIL EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u ; twice the pair so it drops little at peak current

@@ -24,9 +24,22 @@ Every figure below is from the schematic (transistors with estimated wire loads)
 
 | figure | corner | value | run |
 |---|---|---|---|
-| bit_errors at the 600 MHz setting | tt | 64 (the generator does not start yet) | `make system`, system bench |
+| bit_errors at the 600 MHz setting (RANGE=0, code 3) | tt | 28 | `make system`, system bench |
+| frequency at the 600 MHz setting | tt | 575.6 MHz | system bench |
+| swing of PC over VDD | tt | 63.7% | system bench |
+| total supply power | tt | 3.16 mW | system bench |
+| generator power | tt | 3.08 mW | system bench |
+| SBL load power (VDDD and VCC) | tt | 0.08 mW | system bench |
+| least gyrator conductance | tt | 404 uS | gyrator bench, run by hand |
+| large-signal x at code 15 | tt | 0.10 | gyrator bench, run by hand |
+
+The generator does not pass the pattern yet, so function_typical stands in signoff/pending with its figure.
 
 The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which CI prints.
+
+## Simulation time
+
+The system bench (pcg_top with the BIST, 160 ns) took 62 CPU seconds at tt, about 0.39 CPU seconds per simulated nanosecond. The gyrator bench took about 35 seconds at tt. The tuning, phase and drift benches were not yet timed one by one, and the whole run was not yet timed, so the projected CI time is an estimate from this rate: about 1,900 ns of tuning and drift transients a corner and 10 phase samples of 125 ns at each of four corners, roughly 60 to 100 CPU minutes in all.
 
 ## Running
 
