@@ -38,7 +38,8 @@ xdut pc pc_b en range code0 code1 code2 code3 iref din_a din_b dout_a dout_b clk
 * The checker's reset is released once the generator has settled, and the window below is read after
 * 64 compares even at 560 MHz.
 vreset reset 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
-.model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+* One threshold, because an input between two thresholds reaches Icarus as x, and 0-x-1 counts as two clock edges.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pcg_bist.vvp"] delay=10p
 xclk_in clk_in clk vddd 0 sg13g2_buf_1

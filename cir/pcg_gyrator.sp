@@ -14,8 +14,8 @@ XM2A  XA PC   TAIL2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.45p ad=1.16p ps=9.9u
 XM2B  XB PC_B TAIL2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
 
 * PMOS LOAD AND COMMON MODE
-XMPA  XA XCM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u ; wide to lift the X common mode above the tail headroom
-XMPB  XB XCM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
+XMPA  XA XCM VDD VDD sg13_lv_pmos w=24u l=0.3u ng=12 as=4.06p ad=3.48p ps=32.2u pd=27.6u ; wide to lift the X common mode above the tail headroom
+XMPB  XB XCM VDD VDD sg13_lv_pmos w=24u l=0.3u ng=12 as=4.06p ad=3.48p ps=32.2u pd=27.6u
 XRA   XA XCM VSS rppd w=0.5u l=20u b=0
 XRB   XB XCM VSS rppd w=0.5u l=20u b=0
 
