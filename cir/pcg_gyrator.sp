@@ -2,12 +2,15 @@
 
 * BIAS MIRROR
 XMB   IBIAS IBIAS VSS   VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit diode for the DAC current
-XMT1  TAIL1 IBIAS VSS   VSS sg13_lv_nmos w=256u l=0.5u ng=128 as=37.7p ad=37.1p ps=294u pd=292u ; 128 units, 11 mA at code 15
-XMT2  TAIL2 IBIAS VSS   VSS sg13_lv_nmos w=32u l=0.5u ng=16 as=4.9p ad=4.6p ps=38u pd=37u ; 16 units for the M2 pair
+* The tail bias rises over about 40 ns, so the pair starts before the gyrator loads it. A full-code
+* tail at rest holds both phases low, turns M2 off and keeps M1 fully on, and the tank never starts.
+XRS   IBIAS TGATE VSS rppd w=0.5u l=40u b=0 ; 21 kohm into the 2 pF of the tail gates
+XMT1  TAIL1 TGATE VSS   VSS sg13_lv_nmos w=256u l=0.5u ng=128 as=37.7p ad=37.1p ps=294u pd=292u ; 128 units, 11 mA at code 15
+XMT2  TAIL2 TGATE VSS   VSS sg13_lv_nmos w=32u l=0.5u ng=16 as=4.9p ad=4.6p ps=38u pd=37u ; 16 units for the M2 pair
 
 * M1 PAIR ON THE PHASES
-XM1A  PC   XB TAIL1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=15.1p ad=14.5p ps=126u pd=120u ; wide for low overdrive near the rails
-XM1B  PC_B XA TAIL1 VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=15.1p ad=14.5p ps=126u pd=120u
+XM1A  PC   XB TAIL1 VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u ; drain cap, not headroom, limits the width
+XM1B  PC_B XA TAIL1 VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
 
 * M2 PAIR SENSING THE PHASES
 XM2A  XA PC   TAIL2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u

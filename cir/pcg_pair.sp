@@ -3,8 +3,8 @@
 * CROSS-COUPLED PAIRS
 XN1 PC PC_B TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u ; its switched current, not its gm, sets the swing
 XN2 PC_B PC TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=2.9p ad=2.32p ps=22.9u pd=18.32u
-XP1 PC PC_B VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=6.09p ad=5.8p ps=50.6u pd=48u ; sources the gyrator M1 current as well as the tank loss
-XP2 PC_B PC VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=6.09p ad=5.8p ps=50.6u pd=48u
+XP1 PC PC_B VDD VDD sg13_lv_pmos w=28u l=0.13u ng=14 as=5.92p ad=5.32p ps=37.9u pd=33.3u ; sources the gyrator M1 current as well as the tank loss
+XP2 PC_B PC VDD VDD sg13_lv_pmos w=28u l=0.13u ng=14 as=5.92p ad=5.32p ps=37.9u pd=33.3u
 
 * FOOTER
 XN3 TAIL EN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=5.51p ad=4.64p ps=44.2u pd=36.6u ; twice the pair so it drops little at peak current
