@@ -1,8 +1,8 @@
 pcg drift: frequency at the fixed 600 MHz setting over temperature and supply
 
 .param vdd=1.2 vcc=0.4
-* 600 MHz setting: RANGE=0, code 3
-.param ten=10n range_bit=0 code0=1 code1=1 code2=0 code3=0
+.param ten=10n
+.include setting.inc
 .option method=gear reltol=1e-4
 .include cells.inc
 .include fixture.inc

@@ -35,3 +35,4 @@ xsense_a sense_a dout_a vddd 0 sg13g2_buf_1
 xsense_b sense_b dout_b vddd 0 sg13g2_buf_1
 xsense_clk sense_clk clk vddd 0 sg13g2_buf_1
 xsense_clk_b sense_clk_b clk_b vddd 0 sg13g2_buf_1
+.include latches.inc

@@ -1,11 +1,10 @@
 pcg gyrator and DAC signoff bench
 
-.param code600 = 2
+.include setting.inc
 .param code = 0
 .param fdrive = 572e6
 .param vdd = 1.2 vcc = 0.4
 .param lcoil = 30n
-.csparam code600c = {code600}
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -46,7 +45,7 @@ let gmin_all = 1e9
 let codes = vector(3)
 let codes[0] = 0
 let codes[1] = 15
-let codes[2] = code600c
+let codes[2] = code600
 let x_res = vector(3)
 let f_res = vector(3)
 let need_res = vector(3)

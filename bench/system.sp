@@ -1,8 +1,9 @@
 pcg system: PRBS7 through both SBL chains on the generated clocks, with power at the 600 MHz setting
 
 .param vdd=1.2 vcc=0.4
-* 600 MHz setting: RANGE=0, code 3
-.param ten=10n range_bit=0 code0=1 code1=1 code2=0 code3=0
+.param ten=10n
+.include setting.inc
+.include latches.inc
 .param trst=70n
 .option method=gear reltol=1e-4
 .include cells.inc
@@ -106,8 +107,8 @@ meas tran pc_rise when v(pc)=$&bit rise=1 td=$&din_b_edge
 let setup_a_ps = 1e12*(pc_b_rise - din_a_edge)
 let setup_b_ps = 1e12*(pc_rise - din_b_edge)
 
-let range_setting = 0
-let code_setting = 3
+let range_setting = range600
+let code_setting = code600
 print bit_errors
 print good_a
 print good_b

@@ -23,8 +23,8 @@ XN7 Y_B EVAL_B VCC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 XN8 Y_B EVAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * BOOST LATCH
-XP5 Y Y_B PHI VSS sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; same latch as sbl_buf to match the phase load
-XP6 Y_B Y PHI VSS sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XP5 Y Y_B PHI PHI sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; same latch as sbl_buf to match the phase load
+XP6 Y_B Y PHI PHI sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XN9 Y Y_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XN10 Y_B Y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 .ends sbl_conv

@@ -8,6 +8,8 @@ module pcg_bist_tb;
   logic [13:0] out;
   logic [2:0] pipe_a, pipe_b;
   logic dout_a, dout_b;
+  logic inject = 0, flip_a = 0;
+  int cycle = 0;
   int failures = 0;
 
   pcg_bist dut (.in({rst_n, dout_b, dout_a, clk}), .out(out));
@@ -16,7 +18,12 @@ module pcg_bist_tb;
   // Chain A is captured half a period after a falling edge and read at the next rising one, as the SAFF does.
   always @(negedge clk) pipe_a <= {pipe_a[1:0], out[0]};
   always @(posedge clk) pipe_b <= {pipe_b[1:0], out[1]};
-  assign dout_a = pipe_a[2];
+  assign dout_a = pipe_a[2] ^ flip_a;
+
+  // ONE WRONG BIT
+  // Chain A's output is inverted for exactly one sample, at the twentieth rising edge after reset.
+  always @(posedge clk or negedge rst_n) cycle <= rst_n ? cycle + 1 : 0;
+  always @(negedge clk) flip_a <= inject && cycle == 19;
   assign dout_b = stuck_b ? 1'b0 : pipe_b[2];
 
   task automatic run(input int cycles, input int want_a, input int want_b, input string what);
@@ -36,6 +43,9 @@ module pcg_bist_tb;
 
   initial begin
     run(60, 32, 32, "clean");
+    inject = 1;
+    run(60, 31, 32, "one wrong bit");
+    inject = 0;
     stuck_b = 1;
     run(60, 32, -1, "stuck");
     stuck_b = 0;
