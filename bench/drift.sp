@@ -6,6 +6,8 @@ pcg drift: frequency at the fixed 600 MHz setting over temperature and supply
 .option method=gear reltol=1e-4
 .include cells.inc
 .include fixture.inc
+.csparam supply_at_start={vdd}
+.csparam logic_at_start={vcc}
 
 .control
 save pc pc_b
@@ -13,30 +15,8 @@ save pc pc_b
 * RESULTS
 * Records: 0 to 2 at -40, 27 and 125 C on the corner supply, 3 to 5 at 1.08, 1.2 and 1.32 V at the corner temperature.
 let span = 0*vector(6)
-
-* TEMPERATURE AT THE CORNER SUPPLY
-* A reset brings back the corner temperature, so each temperature is set after it.
-reset
-option temp=-40
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[0] = span_now
-destroy
-reset
-option temp=27
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[1] = span_now
-destroy
-reset
-option temp=125
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[2] = span_now
-destroy
+let corner_vdd = supply_at_start
+let corner_vcc = logic_at_start
 
 * SUPPLY AT THE CORNER TEMPERATURE
 alterparam vdd=1.08
@@ -62,6 +42,33 @@ tran 20p 125n 0 20p
 let vdiff = v(pc) - v(pc_b)
 meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
 let span[5] = span_now
+destroy
+alterparam vdd=$&corner_vdd
+alterparam vcc=$&corner_vcc
+
+* TEMPERATURE AT THE CORNER SUPPLY
+* The supply records run first, because a temperature set here stays in force across later resets.
+* Each reset brings back the corner supply.
+reset
+option temp=-40
+tran 20p 125n 0 20p
+let vdiff = v(pc) - v(pc_b)
+meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
+let span[0] = span_now
+destroy
+reset
+option temp=27
+tran 20p 125n 0 20p
+let vdiff = v(pc) - v(pc_b)
+meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
+let span[1] = span_now
+destroy
+reset
+option temp=125
+tran 20p 125n 0 20p
+let vdiff = v(pc) - v(pc_b)
+meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
+let span[2] = span_now
 destroy
 
 * FIGURES

@@ -20,26 +20,45 @@ pcg is a tunable resonant power-clock generator, hard IP on IHP SG13G2. It drive
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads). None is from the model or an extracted layout yet.
+Every figure below is from the schematic (kit transistors with estimated wire loads). None is from the model or an extracted layout yet. The 600 MHz setting is RANGE=0 at code 4, the code nearest 600 MHz at tt, and bench/setting.inc holds it.
 
 | figure | corner | value | run |
 |---|---|---|---|
-| bit_errors at the 600 MHz setting (RANGE=0, code 3) | tt | 28 | `make system`, system bench |
-| frequency at the 600 MHz setting | tt | 575.6 MHz | system bench |
-| swing of PC over VDD | tt | 63.7% | system bench |
-| total supply power | tt | 3.16 mW | system bench |
-| generator power | tt | 3.08 mW | system bench |
+| bit_errors at the 600 MHz setting | tt | 0 | system bench (`make system`) |
+| frequency at the 600 MHz setting | tt | 600.6 MHz | system bench |
+| swing of PC over VDD at the 600 MHz setting | tt | 86.6% | system bench |
+| total supply power | tt | 3.73 mW | system bench |
+| generator power | tt | 3.64 mW | system bench |
 | SBL load power (VDDD and VCC) | tt | 0.08 mW | system bench |
-| least gyrator conductance | tt | 404 uS | gyrator bench, run by hand |
-| large-signal x at code 15 | tt | 0.10 | gyrator bench, run by hand |
+| setup margin at the conversion inputs (A, B) | tt | 488 ps, 647 ps | system bench |
+| bit_errors, frequency and total power | fast_cold | 0, 625 MHz, 6.03 mW | system bench, in `signoff run` |
+| low range at code 0 | tt | 533.6 MHz | tuning bench |
+| high range at code 15 | tt | 625.3 MHz | tuning bench |
+| overlap of the ranges | tt | 13.9 MHz | tuning bench |
+| least swing over both ranges at codes 0 and 15 | tt | 82.6% | tuning bench |
+| start-up from EN to 90% of the final swing | tt | 42 ns | tuning bench |
+| supply current with EN low | tt | 69 uA | tuning bench |
+| lowest off-switch terminal voltage | tt | 0.056 V | tuning bench |
+| PC to PC_B phase, 10 mismatch samples | tt | 179.3 to 180.9 deg | phase bench |
+| frequency shift over temperature and supply | tt | 2.5%, 1.6% | drift bench |
+| large-signal x at codes 0, 4 and 15 | tt | 0.044, 0.18, 0.40 | gyrator bench |
+| least gyrator conductance | tt | 580 uS | gyrator bench |
 
-The generator does not pass the pattern yet, so function_typical stands in signoff/pending with its figure.
-
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which CI prints.
+At fast_cold the tuning bench gives 557 to 695 MHz with 54 MHz of overlap, 81% swing and a 20 ns start-up. At slow_hot and slow_cold (ss, 1.08 V) the generator does not start, so those runs give no figures. These rows, range_high at tt, and the parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Simulation time
 
-The system bench (pcg_top with the BIST, 160 ns) took 62 CPU seconds at tt, about 0.39 CPU seconds per simulated nanosecond. The gyrator bench took about 35 seconds at tt. The tuning, phase and drift benches were not yet timed one by one, and the whole run was not yet timed, so the projected CI time is an estimate from this rate: about 1,900 ns of tuning and drift transients a corner and 10 phase samples of 125 ns at each of four corners, roughly 60 to 100 CPU minutes in all.
+Every ngspice run uses one thread. The times below are the CPU seconds of each bench at tt in the last whole `signoff run`:
+
+| bench | simulated | CPU time |
+|---|---|---|
+| tuning | 4 records of 310 ns | 642 s |
+| drift | 6 records of 125 ns | 406 s |
+| phase | 10 samples of 125 ns | 805 s |
+| system | 160 ns with the BIST in Icarus | 194 s |
+| gyrator | AC sweeps and short drives | 13 s |
+
+pcg_top alone costs 0.52 to 0.64 CPU seconds per simulated nanosecond, and 1.2 with the BIST through d_cosim. A corner costs about 2,060 CPU seconds, so the four corners come to about 140 CPU minutes. The whole spec check took 1,114 s on 8 cores.
 
 ## Running
 
@@ -59,8 +78,8 @@ make test       # the BIST self-check in Icarus and the bench cases in tests/cas
 | folder | contents |
 |---|---|
 | cir/ | one subcircuit a file |
-| bench/ | the ngspice decks that signoff runs |
+| bench/ | the ngspice decks that signoff runs, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
 | rtl/ | pcg_bist in SystemVerilog |
 | tests/ | the BIST self-check and the system bench cases |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review coverage and design failures |
+| doc/ | the design review table (design_review.rst) and design failures |

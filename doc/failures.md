@@ -9,6 +9,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The first gyrator gave a large-signal x of 0.10 at code 15 against 0.85. The X nodes' common mode sat near 0.55 V, so the M1 tail mirror was in triode at 60 to 75 mV. Wider, shorter PMOS loads (24 um, 0.3 um) lift the X common mode, and x at code 15 is now 0.40 (gyrator bench). M1 still compresses, because its drain follows the phase to VSS for part of every cycle, and range_high stays pending.
 - Codes above about 12 never started. With the phases clamped at VDD and the full-code tail already on, M1 pulled both phases to about 0.27 V, which turns M2 off, lifts X and keeps M1 fully on, a stable DC state. A small NOR on PC and PC_B now pulls the tail mirror's gate low while both phases sit below an NMOS threshold. A first fix with a 40 ns RC on the tail gate also started, but left the frequency settling for more than 150 ns.
 - At code 3 the generator reached only 586 MHz for 4.98 mW. The 40 um PMOS pair and the 100 um M1 devices added about 0.4 pF a phase, so the 600 MHz setting needed a large x. With a 28 um PMOS pair and 60 um M1 devices the code nearest 600 MHz (code 4) runs at 601 MHz.
+- The generator does not start at slow_hot and slow_cold (ss, 1.08 V) in the last whole run. At slow_hot with code 4 the phases settle together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stays on. Two changes were tried by hand and not kept. A NOR that trips near 0.5 V with a 32 um NMOS pair started slow_hot, but its output integrated the crossings and held the tail bias off while the tank ran, and slow_cold still did not start. The start-up at the slow corners is open, and the next step is a NOR with a fast pull-down and a separate RC filter, together with more NMOS pair gain at ss.
 - The range switch's terminal divider was 21 kohm a leg, not the 200 kohm intended, because rppd is 260 ohm a square. It drew 29 uA and was not gated by EN. It is now rhigh at 200 kohm a leg with an NMOS footer on EN.
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
 
