@@ -14,62 +14,50 @@ save pc pc_b
 
 * RESULTS
 * Records: 0 to 2 at -40, 27 and 125 C on the corner supply, 3 to 5 at 1.08, 1.2 and 1.32 V at the corner temperature.
+* The supply records run first, because a temperature set here stays in force across later resets.
 let span = 0*vector(6)
 let corner_vdd = supply_at_start
 let corner_vcc = logic_at_start
+let setting_of = vector(6)
+let setting_of[0] = -40
+let setting_of[1] = 27
+let setting_of[2] = 125
+let setting_of[3] = 1.08
+let setting_of[4] = 1.2
+let setting_of[5] = 1.32
+let order = vector(6)
+let order[0] = 3
+let order[1] = 4
+let order[2] = 5
+let order[3] = 0
+let order[4] = 1
+let order[5] = 2
 
-* SUPPLY AT THE CORNER TEMPERATURE
-alterparam vdd=1.08
-alterparam vcc=0.36
-reset
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[3] = span_now
-destroy
-alterparam vdd=1.2
-alterparam vcc=0.4
-reset
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[4] = span_now
-destroy
-alterparam vdd=1.32
-alterparam vcc=0.44
-reset
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[5] = span_now
-destroy
-alterparam vdd=$&corner_vdd
-alterparam vcc=$&corner_vcc
-
-* TEMPERATURE AT THE CORNER SUPPLY
-* The supply records run first, because a temperature set here stays in force across later resets.
-* Each reset brings back the corner supply.
-reset
-option temp=-40
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[0] = span_now
-destroy
-reset
-option temp=27
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[1] = span_now
-destroy
-reset
-option temp=125
-tran 20p 125n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
-let span[2] = span_now
-destroy
+let k = 0
+while k lt 6
+  let record = order[k]
+  let setting = setting_of[record]
+  if record ge 3
+    let logic = setting/3
+    alterparam vdd=$&setting
+    alterparam vcc=$&logic
+    reset
+  else
+    reset
+    option temp=$&setting
+  end
+  tran 20p 125n 0 20p
+  let vdiff = v(pc) - v(pc_b)
+  meas tran span_now trig vdiff val=0 rise=1 td=100n targ vdiff val=0 rise=11 td=100n
+  let span[record] = span_now
+  destroy
+  * The last supply record hands back the corner supply.
+  if record eq 5
+    alterparam vdd=$&corner_vdd
+    alterparam vcc=$&corner_vcc
+  end
+  let k = k + 1
+end
 
 * FIGURES
 let freq = 10e-6/span

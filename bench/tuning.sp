@@ -9,9 +9,22 @@ pcg tuning: band edges, swing and start-up from the clamped state
 .control
 save pc pc_b vdd i(vdd) xdut.xgen.xcore.xrange.sw_a xdut.xgen.xcore.xrange.sw_b
 
+* RECORDS
+* 0 high range code 0, 1 high range code 15, 2 low range code 15, 3 low range code 0
+let range_of = vector(4)
+let range_of[0] = 0
+let range_of[1] = 0
+let range_of[2] = 1
+let range_of[3] = 1
+let code_bit_of = vector(4)
+let code_bit_of[0] = 0
+let code_bit_of[1] = 1
+let code_bit_of[2] = 1
+let code_bit_of[3] = 0
+
 * RESULTS
 * Each record is destroyed after its measures, so the results live in vectors made before the first run.
-* Records: 0 high range code 0, 1 high range code 15, 2 low range code 15, 3 low range code 0.
+* idd_off has two elements because a one-element vector is a scalar and cannot be indexed.
 let span = 0*vector(4)
 let swing_a = 0*vector(4)
 let swing_b = 0*vector(4)
@@ -21,169 +34,66 @@ let terminal = 0*vector(4)
 let supply = 0*vector(4)
 let idd_off = 0*vector(2)
 
-* HIGH RANGE, CODE 0
-alterparam range_bit=0
-alterparam code0=0
-alterparam code1=0
-alterparam code2=0
-alterparam code3=0
-reset
-tran 20p 310n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran idd_en_low avg i(vdd) from=4n to=9.9n
-let idd_off[0] = idd_en_low
-meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n
-meas tran pp_a pp v(pc) from=280n to=310n
-meas tran pp_b pp v(pc_b) from=280n to=310n
-meas tran pp_early pp v(pc) from=250n to=280n
-meas tran supply_now avg v(vdd) from=280n to=310n
-let span[0] = span_now
-let swing_a[0] = pp_a
-let swing_b[0] = pp_b
-let supply[0] = supply_now
-if abs(pp_a/pp_early - 1) lt 0.01
-  let settled[0] = 1
-else
-  echo "high range code 0: the swing still changes by more than 1% at the end of the record"
-end
-
-* START-UP
-* The last 2 ns window whose differential swing is below 90% of the final one ends the start-up.
-meas tran final pp vdiff from=280n to=310n
-let level = 0.9*final
-let up[0] = 10n
-let from = 10n
-while from lt 296n
-  let to = from + 2n
-  meas tran window pp vdiff from=$&from to=$&to
-  if window lt level
-    let up[0] = to
+let k = 0
+while k lt 4
+  let range_now = range_of[k]
+  let bit_now = code_bit_of[k]
+  alterparam range_bit=$&range_now
+  alterparam code0=$&bit_now
+  alterparam code1=$&bit_now
+  alterparam code2=$&bit_now
+  alterparam code3=$&bit_now
+  reset
+  tran 20p 310n 0 20p
+  let vdiff = v(pc) - v(pc_b)
+  if k eq 0
+    meas tran idd_en_low avg i(vdd) from=4n to=9.9n
+    let idd_off[0] = idd_en_low
   end
-  let from = to
-end
-meas tran sw_a min v(xdut.xgen.xcore.xrange.sw_a) from=280n to=310n
-meas tran sw_b min v(xdut.xgen.xcore.xrange.sw_b) from=280n to=310n
-let terminal[0] = sw_a
-let terminal[1] = sw_b
-destroy
 
-* HIGH RANGE, CODE 15
-alterparam code0=1
-alterparam code1=1
-alterparam code2=1
-alterparam code3=1
-reset
-tran 20p 310n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n
-meas tran pp_a pp v(pc) from=280n to=310n
-meas tran pp_b pp v(pc_b) from=280n to=310n
-meas tran pp_early pp v(pc) from=250n to=280n
-meas tran supply_now avg v(vdd) from=280n to=310n
-let span[1] = span_now
-let swing_a[1] = pp_a
-let swing_b[1] = pp_b
-let supply[1] = supply_now
-if abs(pp_a/pp_early - 1) lt 0.01
-  let settled[1] = 1
-else
-  echo "high range code 15: the swing still changes by more than 1% at the end of the record"
-end
-
-* START-UP
-* The last 2 ns window whose differential swing is below 90% of the final one ends the start-up.
-meas tran final pp vdiff from=280n to=310n
-let level = 0.9*final
-let up[1] = 10n
-let from = 10n
-while from lt 296n
-  let to = from + 2n
-  meas tran window pp vdiff from=$&from to=$&to
-  if window lt level
-    let up[1] = to
+  * FREQUENCY AND FINAL SWING
+  meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n
+  meas tran pp_a pp v(pc) from=280n to=310n
+  meas tran pp_b pp v(pc_b) from=280n to=310n
+  meas tran pp_early pp v(pc) from=250n to=280n
+  meas tran supply_now avg v(vdd) from=280n to=310n
+  let span[k] = span_now
+  let swing_a[k] = pp_a
+  let swing_b[k] = pp_b
+  let supply[k] = supply_now
+  if abs(pp_a/pp_early - 1) lt 0.01
+    let settled[k] = 1
+  else
+    echo "record $&k: the swing still changes by more than 1% at the end of the record"
   end
-  let from = to
-end
-meas tran sw_a min v(xdut.xgen.xcore.xrange.sw_a) from=280n to=310n
-meas tran sw_b min v(xdut.xgen.xcore.xrange.sw_b) from=280n to=310n
-let terminal[2] = sw_a
-let terminal[3] = sw_b
-destroy
 
-* LOW RANGE, CODE 15
-alterparam range_bit=1
-reset
-tran 20p 310n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n
-meas tran pp_a pp v(pc) from=280n to=310n
-meas tran pp_b pp v(pc_b) from=280n to=310n
-meas tran pp_early pp v(pc) from=250n to=280n
-meas tran supply_now avg v(vdd) from=280n to=310n
-let span[2] = span_now
-let swing_a[2] = pp_a
-let swing_b[2] = pp_b
-let supply[2] = supply_now
-if abs(pp_a/pp_early - 1) lt 0.01
-  let settled[2] = 1
-else
-  echo "low range code 15: the swing still changes by more than 1% at the end of the record"
-end
-
-* START-UP
-* The last 2 ns window whose differential swing is below 90% of the final one ends the start-up.
-meas tran final pp vdiff from=280n to=310n
-let level = 0.9*final
-let up[2] = 10n
-let from = 10n
-while from lt 296n
-  let to = from + 2n
-  meas tran window pp vdiff from=$&from to=$&to
-  if window lt level
-    let up[2] = to
+  * START-UP
+  * The last 2 ns window whose differential swing is below 90% of the final one ends the start-up.
+  meas tran final pp vdiff from=280n to=310n
+  let level = 0.9*final
+  let up[k] = 10n
+  let from = 10n
+  while from lt 296n
+    let to = from + 2n
+    meas tran window pp vdiff from=$&from to=$&to
+    if window lt level
+      let up[k] = to
+    end
+    let from = to
   end
-  let from = to
-end
-destroy
 
-* LOW RANGE, CODE 0
-alterparam code0=0
-alterparam code1=0
-alterparam code2=0
-alterparam code3=0
-reset
-tran 20p 310n 0 20p
-let vdiff = v(pc) - v(pc_b)
-meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n
-meas tran pp_a pp v(pc) from=280n to=310n
-meas tran pp_b pp v(pc_b) from=280n to=310n
-meas tran pp_early pp v(pc) from=250n to=280n
-meas tran supply_now avg v(vdd) from=280n to=310n
-let span[3] = span_now
-let swing_a[3] = pp_a
-let swing_b[3] = pp_b
-let supply[3] = supply_now
-if abs(pp_a/pp_early - 1) lt 0.01
-  let settled[3] = 1
-else
-  echo "low range code 0: the swing still changes by more than 1% at the end of the record"
-end
-
-* START-UP
-* The last 2 ns window whose differential swing is below 90% of the final one ends the start-up.
-meas tran final pp vdiff from=280n to=310n
-let level = 0.9*final
-let up[3] = 10n
-let from = 10n
-while from lt 296n
-  let to = from + 2n
-  meas tran window pp vdiff from=$&from to=$&to
-  if window lt level
-    let up[3] = to
+  * OFF SWITCH TERMINALS IN THE HIGH RANGE
+  if range_now eq 0
+    meas tran sw_a min v(xdut.xgen.xcore.xrange.sw_a) from=280n to=310n
+    meas tran sw_b min v(xdut.xgen.xcore.xrange.sw_b) from=280n to=310n
+    let index_a = 2*k
+    let index_b = 2*k + 1
+    let terminal[index_a] = sw_a
+    let terminal[index_b] = sw_b
   end
-  let from = to
+  destroy
+  let k = k + 1
 end
-destroy
 
 * FIGURES
 let freq = 20e-6/span
