@@ -1,6 +1,7 @@
 .include ../cir/pcg_pair.sp
 .include ../cir/pcg_gyrator.sp
 .include ../cir/pcg_range.sp
+.include ../cir/pcg_detect.sp
 .include ../cir/pcg_core.sp
 .include ../cir/pcg_core_wires.sp
 .include ../cir/pcg_dac.sp

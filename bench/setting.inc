@@ -1,6 +1,6 @@
 * 600 MHZ SETTING
 * RANGE=0 at the code nearest 600 MHz at tt, a constant of the design
-.param range600=0 code600=4
+.param range600=0 code600=12
 .csparam range600={range600}
 .csparam code600={code600}
 

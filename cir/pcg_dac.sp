@@ -1,4 +1,4 @@
-.subckt pcg_dac IREF CODE0 CODE1 CODE2 CODE3 EN IBIAS VDD VSS
+.subckt pcg_dac IREF CODE0 CODE1 CODE2 CODE3 EN IBIAS IPAIR IGYR VDD VSS
 
 * REFERENCE DIODE
 XMIN   IREF IREF VSS  VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u ; four units carry 20 uA
@@ -15,6 +15,10 @@ XMS2   DSUM CODE2 N2 VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.29p ps=4.6
 XML3   N3 IREF FOOT VSS sg13_lv_nmos w=16u l=1u ng=8 as=2.6p ad=2.3p ps=19.8u pd=18.3u
 XMS3   DSUM CODE3 N3 VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=0.87p ad=0.58p ps=6.6u pd=4.6u
 
+* FIXED LEG
+XMLF   NF IREF FOOT VSS sg13_lv_nmos w=4u l=1u ng=2 as=0.87p ad=0.58p ps=6.6u pd=4.6u ; two units, 10 uA
+XMSF   FIXED EN NF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+
 * ENABLE FOOTER
 XMF    FOOT EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=3.5p ad=2.9p ps=24u pd=22u ; a few mV at 85 uA to keep the legs matched
 
@@ -22,5 +26,11 @@ XMF    FOOT EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=3.5p ad=2.9p ps=24u pd
 XMPD   DSUM DSUM VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
 XMPO   IBIAS DSUM VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
 XMPU   DSUM EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u ; pulls the mirror off when EN is low
+
+* FIXED OUTPUTS
+XMPF   FIXED FIXED VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XMPG   IGYR FIXED VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u ; 10 uA for the gyrator's M2 and replica
+XMPP   IPAIR FIXED VDD VDD sg13_lv_pmos w=6u l=1u ng=3 as=1.16p ad=1.16p ps=9.16u pd=9.16u ; 30 uA for the pair's bias replica
+XMPV   FIXED EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 
 .ends
