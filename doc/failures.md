@@ -9,9 +9,26 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The first gyrator gave a large-signal x of 0.10 at code 15 against 0.85. The X nodes' common mode sat near 0.55 V, so the M1 tail mirror was in triode at 60 to 75 mV. Wider, shorter PMOS loads (24 um, 0.3 um) lift the X common mode, and x at code 15 is now 0.40 (gyrator bench). M1 still compresses, because its drain follows the phase to VSS for part of every cycle, and range_high stays pending.
 - Codes above about 12 never started. With the phases clamped at VDD and the full-code tail already on, M1 pulled both phases to about 0.27 V, which turns M2 off, lifts X and keeps M1 fully on, a stable DC state. A small NOR on PC and PC_B now pulls the tail mirror's gate low while both phases sit below an NMOS threshold. A first fix with a 40 ns RC on the tail gate also started, but left the frequency settling for more than 150 ns.
 - At code 3 the generator reached only 586 MHz for 4.98 mW. The 40 um PMOS pair and the 100 um M1 devices added about 0.4 pF a phase, so the 600 MHz setting needed a large x. With a 28 um PMOS pair and 60 um M1 devices the code nearest 600 MHz (code 4) runs at 601 MHz.
-- The generator does not start at slow_hot and slow_cold (ss, 1.08 V) in the last whole run. At slow_hot with code 4 the phases settle together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stays on. Two changes were tried by hand and not kept. A NOR that trips near 0.5 V with a 32 um NMOS pair started slow_hot, but its output integrated the crossings and held the tail bias off while the tank ran, and slow_cold still did not start. The start-up at the slow corners is open, and the next step is a NOR with a fast pull-down and a separate RC filter, together with more NMOS pair gain at ss.
+- The generator did not start at slow_hot and slow_cold (ss, 1.08 V). At slow_hot with code 4 the phases settled together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stayed on, and at slow_cold Vtn + |Vtp| (0.99 V) left the directly cross-coupled pairs in weak inversion at their DC point. Two fixes on that core were tried by hand and not kept: a NOR tripping near 0.5 V with a 32 um NMOS pair, which held the tail off while the tank ran, and a fast NOR with its own filter. The core was then rebuilt: the NMOS pair's gates are coupled through cap_cmim and biased from a replica on IPAIR, the NOR is gone, and a differential swing detector keeps the M1 tail off at the DC point. The start-up bench gives a margin of 2.87, 2.08, 2.93 and 4.59 at tt, slow_hot, slow_cold and fast_cold.
 - The range switch's terminal divider was 21 kohm a leg, not the 200 kohm intended, because rppd is 260 ohm a square. It drew 29 uA and was not gated by EN. It is now rhigh at 200 kohm a leg with an NMOS footer on EN.
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
+
+- With a 20 uA pair bias the start-up margin at slow_hot was 1.70 (start-up bench), because the coil's resistance there is 38% above its 27 C value. The pair bias is now 30 uA, which gives 2.08.
+- The swing at slow_hot with code 15 was 66.9% with a 28 um PMOS pair (tuning bench). The PMOS pair is now 40 um.
+- With the phases held at VSS while disabled, RANGE did nothing in a transient. Enable steps the phases' common mode from 0 to about 0.6 V, the on switch's terminals followed it through the range capacitors, and the 200 kohm divider took 0.6 us to pull them back, so the switch stayed off. The terminals are now pulled to VSS directly in the low range.
+- In the high range the same step lifted the off terminals, held at VDD through the divider while disabled, to 2.3 V at tt and 2.6 V at fast_cold after every enable (design review, case C7). The terminals are now held at VSS whenever EN is low or RANGE is high, and the divider's top opens with them.
+- The first gyrator enable was a 2 um series switch in the DAC current. It could not pass IBIAS, so the code had no effect above about code 3 at the slow corners (design review, case C3). The switch now sits on the tail mirror's gate.
+- Driven in common mode, the enabled gyrator showed -8.7 mS at 200 MHz (gyrator alone, AC at tt). A common-mode rise on the phases raises M2's current through its tail's capacitance, lowers the X common mode and cuts M1's current. Splitting the integrating capacitor about the load gates made the loads act as diodes for the X common mode and reduced this to about -2 mS at tt. Smaller tail devices gave -0.5 mS but changed the mirror ratios. The gyrator_common_mode row stays pending. The tank itself has a large positive common-mode conductance from the pairs, so this is not an oscillation of the core.
+
+## Tuning range
+
+The ranges stay pending after the attempts below. Figures of attempts 2 and 3 come from hand runs of a lumped fixture (the core, the coil and a 4.7 pF cap_cmim load a phase, ideal PTAT bias currents) and of the gyrator alone driven by sinusoids of 0.45 VDD, outside the project's benches.
+
+1. The landed gyrator (M1 of 60 um, a 128-unit tail, PMOS loads acting as diodes for the X common mode) reached 625 MHz at code 15 at tt (tuning bench), with an x of about 0.28 in the circuit. The generator did not start at the slow corners.
+2. X was lifted by shifting the load gates below the X common mode, and a PMOS feed supplied 90% of M1's current into the phases. Code 15 at tt reached 650 to 790 MHz, but at slow_hot the swing fell to 0 to 60% and the detector relaxed the amplitude. The feed adds loss where it leaves saturation at the top of the swing.
+3. M1's gates were coupled from X and biased from a replica, and separately M1 was made a class-C pair with a tail a side. The first gave x from 0.05 to 0.30 at tt but a loss of 2.5 to 3.8 mS, and the tank died at tt and slow_hot with code 15. The second had a loss of only 0.1 to 0.3 mS but x of at most 0.13.
+
+The cause common to all three is that M1's drains sit on the rail-to-rail phases. The tail node is pinned near the phase trough for much of each cycle, so the tail mirror is in triode and delivers 2.2 mA of its 10.9 mA at tt and 0.5 of 8.5 mA at slow_cold (design review, case C2), and a wider M1 steers the tail to the high phase, which is a loss. The kept design has a 24 um M1 and a 50 mV X shift. Its best figures are in signoff/pending.
 
 ## SBL load
 
