@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
 
 - With a 20 uA pair bias the start-up margin at slow_hot was 1.70 (start-up bench), because the coil's resistance there is 38% above its 27 C value. The pair bias is now 30 uA, which gives 2.08.
-- The swing at slow_hot with code 15 was 66.9% with a 28 um PMOS pair (tuning bench). The PMOS pair is now 40 um.
+- The swing at slow_hot was 66.9% with a 40 um PMOS pair (tuning bench, before the gyrator enable was mended). The pull-up at 125 C sets it, so the PMOS pair is now 56 um, which gives 76 to 81% at slow_hot in hand runs of pcg_top at codes 0 and 15. This moved the code nearest 600 MHz at tt from 6 to 12.
 - With the phases held at VSS while disabled, RANGE did nothing in a transient. Enable steps the phases' common mode from 0 to about 0.6 V, the on switch's terminals followed it through the range capacitors, and the 200 kohm divider took 0.6 us to pull them back, so the switch stayed off. The terminals are now pulled to VSS directly in the low range.
 - In the high range the same step lifted the off terminals, held at VDD through the divider while disabled, to 2.3 V at tt and 2.6 V at fast_cold after every enable (design review, case C7). The terminals are now held at VSS whenever EN is low or RANGE is high, and the divider's top opens with them.
 - The first gyrator enable was a 2 um series switch in the DAC current. It could not pass IBIAS, so the code had no effect above about code 3 at the slow corners (design review, case C3). The switch now sits on the tail mirror's gate.
