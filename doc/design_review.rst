@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - R1
      - EN low held PC at VSS and PC_B at VDD across the 11 ohm coil.
      - serious
-     - The NMOS pair has a footer, and PMOS clamps hold both phases at VDD. PC is released two gate delays before PC_B.
+     - A PMOS header opens the PMOS pair, the NMOS pair's bias is pulled low, and NMOS clamps hold both phases at VSS (V6). PC is released two gate delays before PC_B.
      - Tuning bench: idd_disabled_ua from a transient, and startup_ns from the clamped state.
      - built, startup pending
    * - R2
@@ -35,7 +35,7 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The gyrator's current margin shrank at low codes, in the low range and cold.
      - serious
      - Code 15 is sized for deliverable current, and the model carries the compression.
-     - Gyrator bench: i_need and i_deliver at codes 0 and 15 and at the 600 MHz code.
+     - Gyrator bench: x and the in-phase loss g of a probe gyrator on the running tank at codes 0 and 15.
      - built
    * - R5
      - M1 lost drain headroom on the rail-to-rail phases.
@@ -91,3 +91,123 @@ The plan was reviewed before any design work, and every finding was serious enou
      - Each tuning record runs 300 ns after EN, the final swing is taken over its last 30 ns, and a record whose swing still changes by more than 1% gives no swing or start-up figure.
      - Tuning bench: unsettled_records, held to 0 by the project's row startup_settled.
      - built
+   * - V1
+     - The core had no start-up gain at ss and 1.08 V: +0.24 mS at slow_hot and +0.03 mS at slow_cold at the DC point.
+     - serious
+     - The NMOS pair's gates are coupled through cap_cmim and biased from a replica on IPAIR (30 uA), and the gyrator carries no current at the DC point.
+     - Start-up bench: margin_ratio over all 32 settings, held at 2 or more by the project row startup_margin.
+     - built, met at every corner
+   * - V2
+     - The gyrator's tail dragged both phases to 0.39 V at slow_hot and held the tank in a second DC state.
+     - serious
+     - The M1 tail's gate is switched on by the swing detector only once the tank swings, so no gyrator current flows at the DC point.
+     - Start-up bench at every code, and the tuning bench's start-up records.
+     - built
+   * - V3
+     - The start-up NOR, its filter and the tail mirror oscillated in common mode.
+     - serious
+     - The NOR is gone. The detector senses PC - PC_B, so the common mode cannot trip it. The integrating capacitor is split about the load gates.
+     - Gyrator bench: cm_conductance_us (project row gyrator_common_mode). Tuning records: the common-mode swing.
+     - pending, the enabled gyrator alone is still negative in common mode
+   * - V4
+     - The drift bench gave figures from the ring-down of a dead oscillator.
+     - serious
+     - Drift and phase records give a figure only when their swing has settled above 70% of VDD.
+     - tests/cases/drift, a case that holds EN low and must give no drift figure.
+     - built
+   * - V5
+     - x at code 15 was 0.16 at slow_hot and 0.11 at slow_cold, with the M1 tail mirror in triode.
+     - serious
+     - M2 is coupled from the phases and biased from a replica, and X is lifted by 50 mV. M1's tail is still pinned near the phase trough (C2).
+     - Gyrator bench: x_code15 at every corner, and range_high.
+     - pending, see doc/failures.md
+   * - V6
+     - Disabling a running generator left it running, drawing hundreds of uA.
+     - serious
+     - EN low pulls every bias of the core and the DAC low, opens the PMOS header and clamps both phases to VSS.
+     - Tuning bench: a record that disables the running generator, reads the supply current and enables it again.
+     - built
+   * - W1
+     - The gyrator bench read x too high, because it drove ideal sinusoids at a fixed amplitude.
+     - serious
+     - A probe gyrator with its own DAC is driven by buffered copies of the running tank's phases.
+     - Gyrator bench: x_agreement_pct, held at 10% or less by the project row gyrator_agreement.
+     - built, missed at slow_cold where x is 0.03
+   * - W2
+     - With a PTAT reference, slow_cold could size code 15.
+     - serious
+     - IREF stays PTAT, and the README states the law. The M1 tail is limited by triode there, not by the reference.
+     - range_high at slow_cold as well as slow_hot.
+     - pending
+   * - W3
+     - The phase, drift and system windows assumed a fast settle.
+     - serious
+     - Each of those benches prints the time at which its record settled, and project rows hold it below the bench's window.
+     - The settle rows of the phase, drift and system benches at every corner.
+     - built
+   * - W4
+     - A forced start alone leaves a dead state.
+     - serious
+     - Start-up rests on the pairs' gain at the DC point. Only the staggered clamp release adds a kick.
+     - Start-up bench, every code in both ranges at every corner.
+     - built
+   * - W5
+     - The CI budget had no room for the model bench and its fault.
+     - serious
+     - Records are only as long as their settle checks need.
+     - README: CPU time of each bench and of the whole run.
+     - built
+   * - C1
+     - Range coverage and overlap failed at every corner of the lumped fixture.
+     - serious
+     - None within this core (C2).
+     - range_low, range_high and range_overlap at every corner.
+     - pending
+   * - C2
+     - M1's drains sit on the rail-to-rail phases, so its tail is pinned near the trough and delivered 2.2 mA of 10.9 mA at tt and 0.5 of 8.5 mA at slow_cold.
+     - serious
+     - Three attempts are recorded in doc/failures.md. The kept M1 is 24 um, since a wider one steers the tail to the high phase.
+     - Gyrator bench: x and g at codes 0 and 15.
+     - pending
+   * - C3
+     - The gyrator enable, a 2 um switch in series with IBIAS, starved the DAC, so codes above about 3 did nothing at the slow corners.
+     - serious
+     - The switch is a transmission gate on the tail mirror's gate, and the diode stays on IBIAS.
+     - Gyrator and tuning benches at every corner.
+     - built
+   * - C4
+     - The swing was under 70% at hot corners with code 15.
+     - serious
+     - The PMOS pair is 56 um.
+     - swing at every corner.
+     - built
+   * - C5
+     - The start-up margin was 1.84 at slow_hot in the low range.
+     - serious
+     - The pair bias is 30 uA.
+     - Start-up bench (project row startup_margin).
+     - built
+   * - C6
+     - At ff with wcs passives and -40 C, code 15, the detector did not release when the swing collapsed, and the amplitude cycled until it settled at 129 ns.
+     - minor
+     - None. Start-up still meets the 200 ns limit there.
+     - The crossings run.
+     - open
+   * - C7
+     - With EN low and RANGE low the range terminals sat at VDD, and every enable lifted them to 2.3 V at tt and 2.6 V at fast_cold.
+     - serious
+     - The terminals are held at VSS whenever EN is low or RANGE is high, and the divider's top opens with them.
+     - Tuning bench: the terminal voltages of the high-range records.
+     - built
+   * - C8
+     - The M2 tail dropped to 182 of 311 uA at slow_cold when its node reached 0.18 V.
+     - minor
+     - None. M2 still switches fully.
+     - Gyrator bench at slow_cold.
+     - open
+   * - C9
+     - A PMOS feed of one unit remained in the fixture with the feed set to zero.
+     - minor
+     - The product gyrator has no feed.
+     - Not applicable.
+     - closed
