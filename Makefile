@@ -1,7 +1,10 @@
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all rtl test system signoff clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all rtl test system signoff layout picture clean
 
 all: rtl
 
@@ -19,6 +22,17 @@ system: rtl
 
 signoff: rtl
 	signoff run signoff/pcg.toml
+
+layout: $(BUILD)/layout/pcg_core.gds
+
+$(BUILD)/layout/pcg_core.gds: layout/pcg_core.py cir/pcg_core.sp cir/pcg_pair.sp cir/pcg_gyrator.sp cir/pcg_range.sp
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/pcg_core.py $@
+
+picture: doc/pcg_core_layout.png
+
+doc/pcg_core_layout.png: $(BUILD)/layout/pcg_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 clean:
 	rm -rf $(BUILD)

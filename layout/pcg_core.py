@@ -1,0 +1,501 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path += [str(TECH / "python"), str(TECH / "python" / "pycell4klayout-api" / "source" / "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# NETLIST
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def nm(value):
+    number = re.fullmatch(r"([\d.eE+-]+)([fpnum]?)", value.strip())
+    return round(float(number[1]) * SCALE.get(number[2], 1) * 1e9)
+
+
+def read_subcircuits(*names):
+    """{subcircuit: (ports, {device: (nodes, model, parameters)})} from the cir/ files."""
+    found = {}
+    for name in names:
+        lines = []
+        for line in (ROOT / "cir" / f"{name}.sp").read_text().splitlines():
+            line = line.split(";")[0].rstrip()
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                devices = {}
+                found[words[1]] = (words[2:], devices)
+            elif words[0][0] in "Xx":
+                plain = [word for word in words[1:] if "=" not in word]
+                values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                devices[words[0]] = (plain[:-1], plain[-1], values)
+    return found
+
+
+# LAYERS
+
+LAYOUT = db.Layout()
+LAYOUT.technology_name = "sg13g2"
+LAYOUT.dbu = 0.001
+TOP = LAYOUT.create_cell("pcg_core")
+
+NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29,
+           "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125,
+           "TopMetal1": 126, "NWell": 31}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def layer(name, purpose=0):
+    return LAYOUT.layer(NUMBERS[name], purpose)
+
+
+def rect(name, x1, y1, x2, y2):
+    TOP.shapes(layer(name)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def vias(between, x1, y1, x2, y2):
+    """Fill the overlap box with 0.19 um vias, 50 nm inside it, at a pitch that suits any array."""
+    x1, x2, y1, y2 = x1 + 50, x2 - 50, y1 + 50, y2 - 50
+    columns, rows = max(1, (x2 - x1 - 190) // 480 + 1), max(1, (y2 - y1 - 190) // 480 + 1)
+    left = (x1 + x2) // 2 - ((columns - 1) * 480 + 190) // 2
+    bottom = (y1 + y2) // 2 - ((rows - 1) * 480 + 190) // 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = snap(left + i * 480), snap(bottom + j * 480)
+            rect(between, x, y, x + 190, y + 190)
+
+
+def snap(value):
+    return 5 * round(value / 5)
+
+
+def stack(x, y, low, high, half=150):
+    """Vias from metal `low` to metal `high` (1 to 5) at one point, with square landing pads."""
+    for level in range(low, high + 1):
+        rect(METALS[level - 1], x - half, y - half, x + half, y + half)
+    for level in range(low, high):
+        rect(VIAS[level - 1], x - 95, y - 95, x + 95, y + 95)
+
+
+def label(net, name, x1, y1, x2, y2):
+    rect(name, x1, y1, x2, y2)
+    TOP.shapes(layer(name, 2)).insert(db.Box(x1, y1, x2, y2))
+    TOP.shapes(layer(name, 25)).insert(db.Text(net, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+
+
+# PCELLS
+
+
+class Device:
+    """One PCell instance with the strips, gates and active box of its variant."""
+
+    def __init__(self, kind, parameters, x, y, mirror=False):
+        self.cell = LAYOUT.create_cell(kind, "SG13_dev", parameters)
+        self.x, self.y = x, y
+        TOP.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(x, y)))
+        self.box = self.cell.bbox().moved(x, y)
+        self.strips = self._boxes("Metal1", 8)
+        self.gates = self._boxes("GatPoly", 5)
+        self.activ = self.cell.bbox_per_layer(LAYOUT.layer(1, 0)).moved(x, y)
+
+    def _boxes(self, name, number):
+        boxes = {(b.left, b.bottom, b.right, b.top) for b in
+                 (s.shape().bbox().transformed(s.trans()).moved(self.x, self.y)
+                  for s in self.cell.begin_shapes_rec(LAYOUT.layer(number, 0)))}
+        return sorted(db.Box(*b) for b in boxes)
+
+
+def mos(model, w, l, fingers, x, y):
+    """A MOS of `fingers` fingers of width w (nm) each."""
+    kind = "pmos" if "pmos" in model else "nmos"
+    return Device(kind, {"model": model, "w": f"{w * fingers / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(fingers)}, x, y)
+
+
+def width_of(model, w, l, fingers):
+    probe = LAYOUT.create_cell("pmos" if "pmos" in model else "nmos", "SG13_dev",
+                               {"model": model, "w": f"{w * fingers / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(fingers)})
+    return probe.bbox_per_layer(LAYOUT.layer(1, 0)).width()
+
+
+# ROUTING
+# Metal2 and Metal4 run across, Metal3 runs up. Every net is a set of horizontal tracks and
+# vertical columns, joined by vias wherever a track and a column of the same net cross.
+
+TRACKS = []   # (net, layer, y, x1, x2, width)
+COLUMNS = {}  # net: [[x, width, y1, y2]]
+
+
+def column(net, x, width=300, y1=None, y2=None):
+    COLUMNS.setdefault(net, []).append([x, width, y1, y2])
+
+
+def track(net, y, x1, x2, name="Metal2", width=300, reach=True):
+    """A horizontal wire, stretched to the nearest column of its net where reach is set."""
+    if reach and COLUMNS.get(net):
+        x, half = min(((c[0], c[1] // 2) for c in COLUMNS[net]),
+                      key=lambda c: 0 if x1 <= c[0] <= x2 else min(abs(c[0] - x1), abs(c[0] - x2)))
+        x1, x2 = min(x1, x - half - 100), max(x2, x + half + 100)
+    TRACKS.append((net, name, y, x1, x2, width))
+
+
+def finish_routing():
+    for net, name, y, x1, x2, width in TRACKS:
+        rect(name, x1, y - width // 2, x2, y + width // 2)
+    for net, columns in COLUMNS.items():
+        for spot in columns:
+            x, width, low, high = spot
+            crossings = [t for t in TRACKS if t[0] == net and t[3] <= x - width // 2 and x + width // 2 <= t[4]]
+            if not crossings:
+                continue
+            bottom = min(t[2] - t[5] // 2 for t in crossings) - 100 if low is None else low
+            top = max(t[2] + t[5] // 2 for t in crossings) + 100 if high is None else high
+            spot[2:] = bottom, top
+            rect("Metal3", x - width // 2, bottom, x + width // 2, top)
+            for t in crossings:
+                via = "Via2" if t[1] == "Metal2" else "Via3"
+                vias(via, x - width // 2, t[2] - t[5] // 2, x + width // 2, t[2] + t[5] // 2)
+
+
+# ROWS
+
+SD_PITCH, GATE_PITCH = 550, 550
+
+
+class Row:
+    """A line of MOS devices whose sources and drains go down to Metal2 tracks and whose gates go up."""
+
+    def __init__(self, gap=500):
+        self.items, self.gap = [], gap
+
+    def add(self, model, w, l, fingers, source, drain, gate, flip=False):
+        self.items.append((model, w, l, fingers, source, drain, gate, flip))
+        return self
+
+    def dummy(self, model, w, l, supply):
+        return self.add(model, w, l, 1, supply, supply, supply)
+
+    def width(self):
+        return sum(width_of(*item[:4]) for item in self.items) + self.gap * (len(self.items) - 1)
+
+    def levels(self):
+        below = list(dict.fromkeys(net for item in self.items for net in item[4:6]))
+        above = list(dict.fromkeys(item[6] for item in self.items))
+        return below, above
+
+    def depth(self):
+        return 200 + SD_PITCH * len(self.levels()[0])
+
+    def height(self):
+        tall = max(item[1] for item in self.items)
+        return self.depth() + tall + 310 + GATE_PITCH * (len(self.levels()[1]) - 1) + 350
+
+    def draw(self, bottom, centre=0, symmetric=False):
+        """Place the row with its lowest track at `bottom`, centred on `centre`. Returns its top."""
+        below, above = self.levels()
+        y = bottom + self.depth()
+        x = centre - self.width() // 2
+        pins = {}
+        tall = max(item[1] for item in self.items)
+        gate_level = [y + tall + 310 + GATE_PITCH * k for k in range(len(above))]
+        sd_level = [y - 350 - SD_PITCH * k for k in range(len(below))]
+        self.devices = []
+        for model, w, l, fingers, source, drain, gate, flip in self.items:
+            device = mos(model, w, l, fingers, x, y)
+            self.devices.append(device)
+            x = device.activ.right + self.gap
+            for index, strip in enumerate(device.strips):
+                net = (source, drain)[(index + flip) % 2]
+                level = sd_level[below.index(net)]
+                centre_x = strip.center().x
+                rect("Metal1", strip.left, level - 145, strip.right, strip.bottom + 10)
+                rect("Metal1", centre_x - 105, level - 145, centre_x + 105, level + 145)
+                rect("Via1", centre_x - 95, level - 95, centre_x + 95, level + 95)
+                pins.setdefault((net, level), []).append(centre_x)
+            centre_x = gate_strap(device)
+            level = gate_level[above.index(gate)]
+            top = device.activ.top
+            rect("Metal1", centre_x - 105, top + 190, centre_x + 105, level + 145)
+            rect("Via1", centre_x - 95, level - 95, centre_x + 95, level + 95)
+            pins.setdefault((gate, level), []).append(centre_x)
+        span = max(abs(v - centre) for xs in pins.values() for v in xs) + 145
+        for (net, level), xs in pins.items():
+            if symmetric:
+                track(net, level, centre - span, centre + span)
+            else:
+                track(net, level, min(xs) - 145, max(xs) + 145)
+        self.top = gate_level[-1] + 150
+        return self.top
+
+
+def gate_strap(device):
+    """Poly bar over the tops of the gates, contacts and a Metal1 bar. Returns the bar's centre."""
+    top = device.activ.top
+    x1, x2 = device.gates[0].left, device.gates[-1].right
+    if x2 - x1 < 300:
+        middle = (x1 + x2) // 2
+        x1, x2 = middle - 150, middle + 150
+    rect("GatPoly", x1, top + 140, x2, top + 440)
+    count = (x2 - x1 - 300) // 340 + 1
+    first = (x1 + x2) // 2 - ((count - 1) * 340) // 2
+    for i in range(count):
+        cx = first + i * 340
+        rect("Cont", cx - 80, top + 210, cx + 80, top + 370)
+    rect("Metal1", first - 130, top + 190, first + (count - 1) * 340 + 130, top + 430)
+    return snap((x1 + x2) // 2)
+
+
+def tap(kind, net, y, x1, x2):
+    """A 1 um substrate or well tie from x1 to x2 with its Metal2 rail. Returns its top."""
+    Device(kind, {"w": f"{(x2 - x1) / 1000:g}u", "l": "1u"}, x1, y)
+    rect("Metal2", x1 + 80, y + 200, x2 - 80, y + 800)
+    vias("Via1", x1 + 80, y + 200, x2 - 80, y + 800)
+    track(net, y + 500, x1 + 80, x2 - 80, width=600)
+    return y + 1000
+
+
+def nwell(x1, y1, x2, y2):
+    rect("NWell", x1, y1, x2, y2)
+
+
+# PASSIVES
+
+
+def resistor(device, net, x, y, flip=False):
+    """A vertical resistor whose end pins reach their nets' columns on Metal4."""
+    nodes, model, values = device
+    kind = model.replace("res_", "")
+    cell = Device(kind, {"w": values["w"], "l": values["l"], "b": values.get("b", "0")}, x, y)
+    ends = [box for box in cell.strips]
+    ends = sorted(ends, key=lambda box: box.bottom)
+    if flip:
+        ends.reverse()
+    for end, node in zip(ends, nodes[:2]):
+        centre = end.center()
+        stack(centre.x, centre.y, 1, 4)
+        track(net(node), centre.y, centre.x - 150, centre.x + 150, "Metal4", width=300)
+    return cell
+
+
+def capacitor(device, net, edge, y, right):
+    """A MIM whose Metal5 plate has its inner edge at `edge`. The top plate comes first in the netlist."""
+    nodes, model, values = device
+    w, l = nm(values["w"]), nm(values["l"])
+    x = edge + 600 if right else edge - 600 - w
+    Device("cmim", {"w": values["w"], "l": values["l"]}, x, y)
+    top_net, bottom_net = net(nodes[0]), net(nodes[1])
+
+    # BOTTOM PLATE
+    bx = nearest_column(bottom_net, x + w // 2)
+    assert x - 600 + 700 <= bx <= x + w + 600 - 700, f"{bottom_net} column misses its plate"
+    by = y + l // 2
+    rect("Metal4", bx - 600, by - 600, bx + 600, by + 600)
+    vias("Via4", bx - 600, by - 600, bx + 600, by + 600)
+    track(bottom_net, by, bx - 600, bx + 600, "Metal4", width=1200, reach=False)
+
+    # TOP PLATE
+    tx = nearest_column(top_net, x + w // 2)
+    if x + 350 + 820 <= tx <= x + w - 350 - 820:
+        ty = y - 600 - 1600 - 820
+        rect("TopMetal1", tx - 820, ty - 820, tx + 820, y + l // 2)
+    else:
+        ty = y + l // 2
+        inside = x + 350 + 820 if tx < x else x + w - 350 - 820
+        rect("TopMetal1", min(tx, inside) - 820, ty - 820, max(tx, inside) + 820, ty + 820)
+    rect("TopVia1", tx - 210, ty - 210, tx + 210, ty + 210)
+    rect("Metal5", tx - 600, ty - 600, tx + 600, ty + 600)
+    vias("Via4", tx - 600, ty - 600, tx + 600, ty + 600)
+    rect("Metal4", tx - 600, ty - 600, tx + 600, ty + 600)
+    track(top_net, ty, tx - 600, tx + 600, "Metal4", width=1200, reach=False)
+
+
+def nearest_column(net, x):
+    return min((c[0] for c in COLUMNS[net]), key=lambda c: abs(c - x))
+
+
+# BLOCKS
+
+CORE = read_subcircuits("pcg_core", "pcg_pair", "pcg_gyrator", "pcg_range")
+
+
+def block_nets(instance):
+    """Map a block's own nets to the core's: ports through the instance, the rest by instance name."""
+    for name, (nodes, model, _) in CORE["pcg_core"][1].items():
+        if name.lower() == instance:
+            ports = dict(zip(CORE[model][0], nodes))
+            return CORE[model][1], lambda net: ports.get(net, f"{instance}.{net}")
+    raise KeyError(instance)
+
+
+def size(device):
+    nodes, model, values = device
+    fingers = int(values.get("ng", 1))
+    return model, nm(values["w"]) // fingers, nm(values["l"]), fingers
+
+
+def half(device, net, flip=False):
+    return slice_of(device, 2, net, flip)
+
+
+def single(device, net):
+    (d, g, s, _), _, _ = device
+    return (*size(device), net(s), net(d), net(g), False)
+
+
+def slice_of(device, parts, net, flip=False):
+    """One of `parts` equal slices of a MOS."""
+    model, w, l, fingers, source, drain, gate, _ = single(device, net)
+    return model, w, l, fingers // parts, source, drain, gate, flip
+
+
+def pair_row(a, b, net, supply):
+    """Common centroid A B B A with a dummy at each end."""
+    model, w, l, _ = size(a)
+    row = Row()
+    row.dummy(model, w, l, supply)
+    row.items += [half(a, net), half(b, net), half(b, net, True), half(a, net, True)]
+    return row.dummy(model, w, l, supply)
+
+
+def pair(bottom):
+    devices, net = block_nets("xpair")
+    n_model, n_w, n_l, _ = size(devices["XN3"])
+    y = tap("ptap1", "VSS", bottom, -15000, 15000) + 300
+
+    footer = Row().add(*single(devices["XN5"], net))
+    footer.dummy(n_model, n_w, n_l, "VSS")
+    footer.items += [half(devices["XN3"], net), half(devices["XN3"], net, True)]
+    footer.dummy(n_model, n_w, n_l, "VSS").add(*single(devices["XN6"], net))
+    y = footer.draw(y, symmetric=True) + 300
+
+    y = pair_row(devices["XN1"], devices["XN2"], net, "VSS").draw(y, symmetric=True) + 600
+
+    well = y
+    upper = Row().add(*single(devices["XP5"], net)).add(*single(devices["XP3"], net))
+    upper.items += pair_row(devices["XP1"], devices["XP2"], net, "VDD").items
+    upper.add(*single(devices["XP4"], net)).add(*single(devices["XP6"], net))
+    y = upper.draw(y, symmetric=True) + 600
+    top = tap("ntap1", "VDD", y, -15000, 15000)
+    nwell(-15300, well + upper.depth() - 400, 15300, top + 240)
+    return top + 600
+def gyrator(bottom):
+    devices, net = block_nets("xgyrator")
+    model, w, l, _ = size(devices["XMT1"])
+    tail, tail2, bias = devices["XMT1"], devices["XMT2"], devices["XMB"]
+
+    # TAIL MIRRORS
+    # Four rows of T1 T2 T1 T2 | centre | T2 T1 T2 T1, with MB in the centre of the third row.
+    y = bottom
+    for index in range(4):
+        if index % 2 == 0:
+            y = tap("ptap1", "VSS", y, -24000, 24000) + 300
+        row = Row().dummy(model, w, l, "VSS")
+        for side in (0, 1):
+            group = [slice_of(tail, 16, net, side), slice_of(tail2, 16, net, side)]
+            row.items += group * 2 if side == 0 else group[::-1] * 2
+            if side == 0:
+                row.items.append(single(bias, net) if index == 2 else (model, w, l, 1, "VSS", "VSS", "VSS", False))
+        row.dummy(model, w, l, "VSS")
+        y = row.draw(y, symmetric=True) + 300
+
+    # START-UP AND M2 PAIR
+    y = tap("ptap1", "VSS", y, -24000, 24000) + 300
+    small = single(devices["XNN1"], net)
+    row = Row().add(*single(devices["XNP"], net)).add(*small)
+    row.items += pair_row(devices["XM2A"], devices["XM2B"], net, "VSS").items
+    row.add(*single(devices["XNN2"], net)).dummy(*small[:3], "VSS")
+    y = row.draw(y, symmetric=True) + 300
+
+    # M1 PAIR
+    y = pair_row(devices["XM1A"], devices["XM1B"], net, "VSS").draw(y, symmetric=True) + 300
+    y = tap("ptap1", "VSS", y, -24000, 24000) + 600
+
+    # PMOS LOAD
+    well = y
+    row = Row().add(*single(devices["XPN1"], net))
+    row.items += pair_row(devices["XMPA"], devices["XMPB"], net, "VDD").items
+    row.add(*single(devices["XPN2"], net))
+    y = row.draw(y, symmetric=True) + 600
+    top = tap("ntap1", "VDD", y, -15000, 15000)
+    nwell(-15300, well + row.depth() - 400, 15300, top + 240)
+
+    # RESISTORS AND INTEGRATING CAPACITOR
+    resistor(devices["XRA"], net, -27000, bottom + 14000)
+    resistor(devices["XRB"], net, 26500, bottom + 14000)
+    resistor(devices["XRS"], net, 25000, bottom + 2000)
+    capacitor(devices["XC1"], net, 1000, bottom + 4000, right=True)
+    return top + 600
+
+
+def range_switch(bottom):
+    devices, net = block_nets("xrange")
+    y = tap("ptap1", "VSS", bottom, -10000, 10000) + 300
+    foot = single(devices["XN2"], net)
+    row = Row().add(*foot).add(*half(devices["XN1"], net)).add(*half(devices["XN1"], net))
+    y = row.dummy(*foot[:3], "VSS").draw(y, symmetric=True) + 600
+
+    well = y
+    row = Row().add(*single(devices["XP1"], net))
+    y = row.draw(y) + 600
+    top = tap("ntap1", "VDD", y, -3000, 3000)
+    nwell(-3300, well + row.depth() - 400, 3300, top + 240)
+
+    # CAPACITORS
+    # Mirrored about the axis, each top plate reached from its phase column just below it.
+    y = top + 4000
+    capacitor(devices["XC1"], net, -1000, y, right=False)
+    capacitor(devices["XC2"], net, 1000, y, right=True)
+
+    # TERMINAL BIAS
+    # The four legs hang beside the core from the top of the capacitors, their MID ends at the top.
+    # The inner legs sit higher, so that the outer legs' wires pass under their ends.
+    top = y + nm(devices["XC1"][2]["l"]) + 600
+    low = top - nm(devices["XR1"][2]["l"]) - 2000
+    resistor(devices["XR1"], net, -30500, low)
+    resistor(devices["XR3"], net, -28500, low + 1500, flip=True)
+    resistor(devices["XR4"], net, 28000, low + 1500, flip=True)
+    resistor(devices["XR2"], net, 30000, low, flip=True)
+    track(net("MID"), top + 1000, -29400, 29400, "Metal4", reach=False)
+    return top + 1500
+
+
+# TOP
+# Every net runs on its own column, so no two nets share an x. PC and PC_B sit either side of the axis.
+
+PLAN = {"VSS": [(0, 1000), (-22000, 1000), (22000, 1000)], "PC": [(-3000, 1200)], "PC_B": [(3000, 1200)],
+        "VDD": [(-12000, 1000), (12000, 1000)],
+        "xpair.TAIL": [(-1600, 500), (1600, 500)], "xgyrator.TAIL1": [(-1600, 500), (1600, 500)],
+        "xgyrator.TAIL2": [(-4400, 300), (4400, 300)], "xgyrator.XA": [(-5600, 300)], "xgyrator.XB": [(5600, 300)],
+        "xgyrator.XCM": [(-6800, 300)], "xgyrator.TGATE": [(6800, 300)], "IBIAS": [(-8000, 300)],
+        "xgyrator.LOW": [(8000, 300)], "xgyrator.NA": [(-9200, 300)], "EN": [(-10400, 300)],
+        "xpair.EN_B": [(9200, 300)], "xpair.EN_DLY": [(10400, 300)], "RANGE": [(-13400, 300)],
+        "xrange.SW_A": [(-15000, 300)], "xrange.SW_B": [(15000, 300)], "xrange.TOP": [(-16200, 300)],
+        "xrange.FOOT": [(16200, 300)], "xrange.MID": [(-29250, 300), (29250, 300)]}
+PORTS = CORE["pcg_core"][0]
+
+if __name__ == "__main__":
+    for net, spots in PLAN.items():
+        for x, width in spots:
+            column(net, x, width)
+    y = 0
+    y = gyrator(y)
+    y = pair(y)
+    y = range_switch(y)
+    finish_routing()
+    for net in PORTS:
+        x, width, low, high = COLUMNS[net][0]
+        label(net, "Metal3", x - width // 2, low, x + width // 2, low + 1000)
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "layout" / "pcg_core.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    LAYOUT.write(str(out))

@@ -1,0 +1,14 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1:3]
+view = lay.LayoutView()
+view.load_layout(gds, "sg13g2")
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, int(sys.argv[3]) if len(sys.argv) > 3 else 900, int(sys.argv[4]) if len(sys.argv) > 4 else 900)
