@@ -81,7 +81,7 @@ def snap(value):
     return 5 * round(value / 5)
 
 
-def stack(x, y, low, high, half=150):
+def stack(x, y, low, high, half=200):
     """Vias from metal `low` to metal `high` (1 to 5) at one point, with square landing pads."""
     for level in range(low, high + 1):
         rect(METALS[level - 1], x - half, y - half, x + half, y + half)
@@ -229,6 +229,10 @@ class Row:
             rect("Metal1", centre_x - 105, top + 190, centre_x + 105, level + 145)
             rect("Via1", centre_x - 95, level - 95, centre_x + 95, level + 95)
             pins.setdefault((gate, level), []).append(centre_x)
+        if "pmos" in self.items[0][0]:
+            # One pSD over the row, because the PCells' own pSD leave notches between devices.
+            first, last = self.devices[0].activ, self.devices[-1].activ
+            TOP.shapes(LAYOUT.layer(14, 0)).insert(db.Box(first.left - 300, y - 300, last.right + 300, y + tall + 300))
         span = max(abs(v - centre) for xs in pins.values() for v in xs) + 145
         for (net, level), xs in pins.items():
             if symmetric:
@@ -252,7 +256,9 @@ def gate_strap(device):
     for i in range(count):
         cx = first + i * 340
         rect("Cont", cx - 80, top + 210, cx + 80, top + 370)
-    rect("Metal1", first - 130, top + 190, first + (count - 1) * 340 + 130, top + 430)
+    last = first + (count - 1) * 340
+    middle = (first + last) // 2
+    rect("Metal1", min(first - 130, middle - 200), top + 190, max(last + 130, middle + 200), top + 430)
     return snap((x1 + x2) // 2)
 
 
@@ -260,7 +266,7 @@ def tap(kind, net, y, x1, x2):
     """A 1 um substrate or well tie from x1 to x2 with its Metal2 rail. Returns its top."""
     Device(kind, {"w": f"{(x2 - x1) / 1000:g}u", "l": "1u"}, x1, y)
     rect("Metal2", x1 + 80, y + 200, x2 - 80, y + 800)
-    vias("Via1", x1 + 80, y + 200, x2 - 80, y + 800)
+    vias("Via1", x1 + 300, y + 200, x2 - 300, y + 800)
     track(net, y + 500, x1 + 80, x2 - 80, width=600)
     return y + 1000
 
