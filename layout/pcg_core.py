@@ -170,7 +170,12 @@ def finish_routing():
 
 # ROWS
 
-SD_PITCH, GATE_PITCH = 550, 550
+GATE_PITCH, SPACE = 550, 250
+WIDE = {"PC", "PC_B", "VSS", "VDD", "xpair.TAIL", "xgyrator.TAIL1"}  # phase and tail currents
+
+
+def wire(net):
+    return 600 if net in WIDE else 300
 
 
 class Row:
@@ -195,7 +200,7 @@ class Row:
         return below, above
 
     def depth(self):
-        return 200 + SD_PITCH * len(self.levels()[0])
+        return 200 + sum(wire(net) + SPACE for net in self.levels()[0])
 
     def height(self):
         tall = max(item[1] for item in self.items)
@@ -209,7 +214,10 @@ class Row:
         pins = {}
         tall = max(item[1] for item in self.items)
         gate_level = [y + tall + 310 + GATE_PITCH * k for k in range(len(above))]
-        sd_level = [y - 350 - SD_PITCH * k for k in range(len(below))]
+        sd_level, edge = [], y - 200
+        for net in below:
+            sd_level.append(edge - wire(net) // 2)
+            edge -= wire(net) + SPACE
         self.devices = []
         for model, w, l, fingers, source, drain, gate, flip in self.items:
             device = mos(model, w, l, fingers, x, y)
@@ -235,10 +243,11 @@ class Row:
             TOP.shapes(LAYOUT.layer(14, 0)).insert(db.Box(first.left - 300, y - 300, last.right + 300, y + tall + 300))
         span = max(abs(v - centre) for xs in pins.values() for v in xs) + 145
         for (net, level), xs in pins.items():
+            width = wire(net) if level < y else 300
             if symmetric:
-                track(net, level, centre - span, centre + span)
+                track(net, level, centre - span, centre + span, width=width)
             else:
-                track(net, level, min(xs) - 145, max(xs) + 145)
+                track(net, level, min(xs) - 145, max(xs) + 145, width=width)
         self.top = gate_level[-1] + 150
         return self.top
 
@@ -481,7 +490,7 @@ def range_switch(bottom):
 
 PLAN = {"VSS": [(0, 1000), (-22000, 1000), (22000, 1000)], "PC": [(-3000, 1200)], "PC_B": [(3000, 1200)],
         "VDD": [(-12000, 1000), (12000, 1000)],
-        "xpair.TAIL": [(-1600, 500), (1600, 500)], "xgyrator.TAIL1": [(-1600, 500), (1600, 500)],
+        "xpair.TAIL": [(-1600, 1000), (1600, 1000)], "xgyrator.TAIL1": [(-1600, 1000), (1600, 1000)],
         "xgyrator.TAIL2": [(-4400, 300), (4400, 300)], "xgyrator.XA": [(-5600, 300)], "xgyrator.XB": [(5600, 300)],
         "xgyrator.XCM": [(-6800, 300)], "xgyrator.TGATE": [(6800, 300)], "IBIAS": [(-8000, 300)],
         "xgyrator.LOW": [(8000, 300)], "xgyrator.NA": [(-9200, 300)], "EN": [(-10400, 300)],
