@@ -21,7 +21,7 @@ def nm(value):
 
 
 def read_subcircuits(*names):
-    """{subcircuit: (ports, {device: (nodes, model, parameters)})} from the cir/ files."""
+    """{subcircuit: (ports, {device: (nodes, model, parameters)})}"""
     found = {}
     for name in names:
         lines = []
@@ -52,7 +52,7 @@ TOP = LAYOUT.create_cell("pcg_core")
 
 NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29,
            "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125,
-           "TopMetal1": 126, "NWell": 31}
+           "TopMetal1": 126, "NWell": 31, "pSD": 14}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
@@ -66,7 +66,7 @@ def rect(name, x1, y1, x2, y2):
 
 
 def vias(between, x1, y1, x2, y2):
-    """Fill the overlap box with 0.19 um vias, 50 nm inside it, at a pitch that suits any array."""
+    # 50 nm inside the box, at the pitch of an array of any size
     x1, x2, y1, y2 = x1 + 50, x2 - 50, y1 + 50, y2 - 50
     columns, rows = max(1, (x2 - x1 - 190) // 480 + 1), max(1, (y2 - y1 - 190) // 480 + 1)
     left = (x1 + x2) // 2 - ((columns - 1) * 480 + 190) // 2
@@ -82,7 +82,6 @@ def snap(value):
 
 
 def stack(x, y, low, high, half=200):
-    """Vias from metal `low` to metal `high` (1 to 5) at one point, with square landing pads."""
     for level in range(low, high + 1):
         rect(METALS[level - 1], x - half, y - half, x + half, y + half)
     for level in range(low, high):
@@ -99,13 +98,12 @@ def label(net, name, x1, y1, x2, y2):
 
 
 class Device:
-    """One PCell instance with the strips, gates and active box of its variant."""
+    """A PCell placed in the top cell, with its Metal1 strips, gates and active box."""
 
-    def __init__(self, kind, parameters, x, y, mirror=False):
+    def __init__(self, kind, parameters, x, y):
         self.cell = LAYOUT.create_cell(kind, "SG13_dev", parameters)
         self.x, self.y = x, y
         TOP.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(x, y)))
-        self.box = self.cell.bbox().moved(x, y)
         self.strips = self._boxes("Metal1", 8)
         self.gates = self._boxes("GatPoly", 5)
         self.activ = self.cell.bbox_per_layer(LAYOUT.layer(1, 0)).moved(x, y)
@@ -117,16 +115,15 @@ class Device:
         return sorted(db.Box(*b) for b in boxes)
 
 
-def mos(model, w, l, fingers, x, y):
-    """A MOS of `fingers` fingers of width w (nm) each."""
+def mos_parameters(model, w, l, fingers):
+    # w is a finger's, in nm
     kind = "pmos" if "pmos" in model else "nmos"
-    return Device(kind, {"model": model, "w": f"{w * fingers / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(fingers)}, x, y)
+    return kind, {"model": model, "w": f"{w * fingers / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(fingers)}
 
 
 def width_of(model, w, l, fingers):
-    probe = LAYOUT.create_cell("pmos" if "pmos" in model else "nmos", "SG13_dev",
-                               {"model": model, "w": f"{w * fingers / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(fingers)})
-    return probe.bbox_per_layer(LAYOUT.layer(1, 0)).width()
+    kind, parameters = mos_parameters(model, w, l, fingers)
+    return LAYOUT.create_cell(kind, "SG13_dev", parameters).bbox_per_layer(layer("Activ")).width()
 
 
 # ROUTING
@@ -134,15 +131,11 @@ def width_of(model, w, l, fingers):
 # vertical columns, joined by vias wherever a track and a column of the same net cross.
 
 TRACKS = []   # (net, layer, y, x1, x2, width)
-COLUMNS = {}  # net: [[x, width, y1, y2]]
-
-
-def column(net, x, width=300, y1=None, y2=None):
-    COLUMNS.setdefault(net, []).append([x, width, y1, y2])
+COLUMNS = {}  # net: [[x, width, bottom, top]]
 
 
 def track(net, y, x1, x2, name="Metal2", width=300, reach=True):
-    """A horizontal wire, stretched to the nearest column of its net where reach is set."""
+    # reach: stretched to the nearest column of its net
     if reach and COLUMNS.get(net):
         x, half = min(((c[0], c[1] // 2) for c in COLUMNS[net]),
                       key=lambda c: 0 if x1 <= c[0] <= x2 else min(abs(c[0] - x1), abs(c[0] - x2)))
@@ -155,12 +148,12 @@ def finish_routing():
         rect(name, x1, y - width // 2, x2, y + width // 2)
     for net, columns in COLUMNS.items():
         for spot in columns:
-            x, width, low, high = spot
+            x, width = spot[:2]
             crossings = [t for t in TRACKS if t[0] == net and t[3] <= x - width // 2 and x + width // 2 <= t[4]]
             if not crossings:
                 continue
-            bottom = min(t[2] - t[5] // 2 for t in crossings) - 100 if low is None else low
-            top = max(t[2] + t[5] // 2 for t in crossings) + 100 if high is None else high
+            bottom = min(t[2] - t[5] // 2 for t in crossings) - 100
+            top = max(t[2] + t[5] // 2 for t in crossings) + 100
             spot[2:] = bottom, top
             rect("Metal3", x - width // 2, bottom, x + width // 2, top)
             for t in crossings:
@@ -202,12 +195,8 @@ class Row:
     def depth(self):
         return 200 + sum(wire(net) + SPACE for net in self.levels()[0])
 
-    def height(self):
-        tall = max(item[1] for item in self.items)
-        return self.depth() + tall + 310 + GATE_PITCH * (len(self.levels()[1]) - 1) + 350
-
     def draw(self, bottom, centre=0, symmetric=False):
-        """Place the row with its lowest track at `bottom`, centred on `centre`. Returns its top."""
+        """Place the row with its lowest track at `bottom`. Returns its top."""
         below, above = self.levels()
         y = bottom + self.depth()
         x = centre - self.width() // 2
@@ -220,7 +209,7 @@ class Row:
             edge -= wire(net) + SPACE
         self.devices = []
         for model, w, l, fingers, source, drain, gate, flip in self.items:
-            device = mos(model, w, l, fingers, x, y)
+            device = Device(*mos_parameters(model, w, l, fingers), x, y)
             self.devices.append(device)
             x = device.activ.right + self.gap
             for index, strip in enumerate(device.strips):
@@ -240,7 +229,7 @@ class Row:
         if "pmos" in self.items[0][0]:
             # One pSD over the row, because the PCells' own pSD leave notches between devices.
             first, last = self.devices[0].activ, self.devices[-1].activ
-            TOP.shapes(LAYOUT.layer(14, 0)).insert(db.Box(first.left - 300, y - 300, last.right + 300, y + tall + 300))
+            rect("pSD", first.left - 300, y - 300, last.right + 300, y + tall + 300)
         span = max(abs(v - centre) for xs in pins.values() for v in xs) + 145
         for (net, level), xs in pins.items():
             width = wire(net) if level < y else 300
@@ -248,12 +237,11 @@ class Row:
                 track(net, level, centre - span, centre + span, width=width)
             else:
                 track(net, level, min(xs) - 145, max(xs) + 145, width=width)
-        self.top = gate_level[-1] + 150
-        return self.top
+        return gate_level[-1] + 150
 
 
 def gate_strap(device):
-    """Poly bar over the tops of the gates, contacts and a Metal1 bar. Returns the bar's centre."""
+    # returns the centre of the Metal1 bar
     top = device.activ.top
     x1, x2 = device.gates[0].left, device.gates[-1].right
     if x2 - x1 < 300:
@@ -272,7 +260,7 @@ def gate_strap(device):
 
 
 def tap(kind, net, y, x1, x2):
-    """A 1 um substrate or well tie from x1 to x2 with its Metal2 rail. Returns its top."""
+    # 1 um high, as nBuLay in an ntap1 may be no narrower (NBL.a)
     Device(kind, {"w": f"{(x2 - x1) / 1000:g}u", "l": "1u"}, x1, y)
     rect("Metal2", x1 + 80, y + 200, x2 - 80, y + 800)
     vias("Via1", x1 + 300, y + 200, x2 - 300, y + 800)
@@ -280,31 +268,22 @@ def tap(kind, net, y, x1, x2):
     return y + 1000
 
 
-def nwell(x1, y1, x2, y2):
-    rect("NWell", x1, y1, x2, y2)
-
-
 # PASSIVES
 
 
 def resistor(device, net, x, y, flip=False):
-    """A vertical resistor whose end pins reach their nets' columns on Metal4."""
+    # upright, each end on Metal4 to its net's nearest column
     nodes, model, values = device
-    kind = model.replace("res_", "")
-    cell = Device(kind, {"w": values["w"], "l": values["l"], "b": values.get("b", "0")}, x, y)
-    ends = [box for box in cell.strips]
-    ends = sorted(ends, key=lambda box: box.bottom)
-    if flip:
-        ends.reverse()
+    cell = Device(model, {"w": values["w"], "l": values["l"], "b": values.get("b", "0")}, x, y)
+    ends = sorted(cell.strips, key=lambda box: box.bottom, reverse=flip)
     for end, node in zip(ends, nodes[:2]):
         centre = end.center()
         stack(centre.x, centre.y, 1, 4)
         track(net(node), centre.y, centre.x - 150, centre.x + 150, "Metal4", width=300)
-    return cell
 
 
 def capacitor(device, net, edge, y, right):
-    """A MIM whose Metal5 plate has its inner edge at `edge`. The top plate comes first in the netlist."""
+    """A MIM whose Metal5 plate has its inner edge at `edge`. The top plate is the first node."""
     nodes, model, values = device
     w, l = nm(values["w"]), nm(values["l"])
     x = edge + 600 if right else edge - 600 - w
@@ -345,7 +324,7 @@ CORE = read_subcircuits("pcg_core", "pcg_pair", "pcg_gyrator", "pcg_range")
 
 
 def block_nets(instance):
-    """Map a block's own nets to the core's: ports through the instance, the rest by instance name."""
+    """A block's devices, and a map of its nets to the core's (xpair's TAIL is xpair.TAIL)."""
     for name, (nodes, model, _) in CORE["pcg_core"][1].items():
         if name.lower() == instance:
             ports = dict(zip(CORE[model][0], nodes))
@@ -369,13 +348,12 @@ def single(device, net):
 
 
 def slice_of(device, parts, net, flip=False):
-    """One of `parts` equal slices of a MOS."""
     model, w, l, fingers, source, drain, gate, _ = single(device, net)
     return model, w, l, fingers // parts, source, drain, gate, flip
 
 
 def pair_row(a, b, net, supply):
-    """Common centroid A B B A with a dummy at each end."""
+    # A B B A with a dummy at each end
     model, w, l, _ = size(a)
     row = Row()
     row.dummy(model, w, l, supply)
@@ -402,8 +380,10 @@ def pair(bottom):
     upper.add(*single(devices["XP4"], net)).add(*single(devices["XP6"], net))
     y = upper.draw(y, symmetric=True) + 600
     top = tap("ntap1", "VDD", y, -15000, 15000)
-    nwell(-15300, well + upper.depth() - 400, 15300, top + 240)
+    rect("NWell", -15300, well + upper.depth() - 400, 15300, top + 240)
     return top + 600
+
+
 def gyrator(bottom):
     devices, net = block_nets("xgyrator")
     model, w, l, _ = size(devices["XMT1"])
@@ -443,7 +423,7 @@ def gyrator(bottom):
     row.add(*single(devices["XPN2"], net))
     y = row.draw(y, symmetric=True) + 600
     top = tap("ntap1", "VDD", y, -15000, 15000)
-    nwell(-15300, well + row.depth() - 400, 15300, top + 240)
+    rect("NWell", -15300, well + row.depth() - 400, 15300, top + 240)
 
     # RESISTORS AND INTEGRATING CAPACITOR
     resistor(devices["XRA"], net, -27000, bottom + 14000)
@@ -464,7 +444,7 @@ def range_switch(bottom):
     row = Row().add(*single(devices["XP1"], net))
     y = row.draw(y) + 600
     top = tap("ntap1", "VDD", y, -3000, 3000)
-    nwell(-3300, well + row.depth() - 400, 3300, top + 240)
+    rect("NWell", -3300, well + row.depth() - 400, 3300, top + 240)
 
     # CAPACITORS
     # Mirrored about the axis, each top plate reached from its phase column just below it.
@@ -486,7 +466,7 @@ def range_switch(bottom):
 
 
 # TOP
-# Every net runs on its own column, so no two nets share an x. PC and PC_B sit either side of the axis.
+# No two nets share a column's x, but for TAIL and TAIL1, whose blocks lie apart.
 
 PLAN = {"VSS": [(0, 1000), (-22000, 1000), (22000, 1000)], "PC": [(-3000, 1200)], "PC_B": [(3000, 1200)],
         "VDD": [(-12000, 1000), (12000, 1000)],
@@ -501,8 +481,7 @@ PORTS = CORE["pcg_core"][0]
 
 if __name__ == "__main__":
     for net, spots in PLAN.items():
-        for x, width in spots:
-            column(net, x, width)
+        COLUMNS[net] = [[x, width, None, None] for x, width in spots]
     y = 0
     y = gyrator(y)
     y = pair(y)
