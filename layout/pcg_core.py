@@ -146,6 +146,8 @@ def track(net, y, x1, x2, name="Metal2", width=300, reach=True):
 def finish_routing():
     for net, name, y, x1, x2, width in TRACKS:
         rect(name, x1, y - width // 2, x2, y + width // 2)
+        if net not in COLUMNS and sum(t[0] == net for t in TRACKS) > 1:
+            sys.exit(f"{net} has tracks but no column in PLAN")
     for net, columns in COLUMNS.items():
         for spot in columns:
             x, width = spot[:2]
@@ -159,6 +161,16 @@ def finish_routing():
             for t in crossings:
                 via = "Via2" if t[1] == "Metal2" else "Via3"
                 vias(via, x - width // 2, t[2] - t[5] // 2, x + width // 2, t[2] + t[5] // 2)
+
+    # SHORTS
+    # Two nets' wires on one layer closer than 0.25 um stop the script, so a change shows up here before LVS.
+    wires = [(net, name, db.Box(x1, y - width // 2, x2, y + width // 2)) for net, name, y, x1, x2, width in TRACKS]
+    wires += [(net, "Metal3", db.Box(x - width // 2, low, x + width // 2, high))
+              for net, columns in COLUMNS.items() for x, width, low, high in columns if low is not None]
+    for i, (net, name, box) in enumerate(wires):
+        for other, other_name, other_box in wires[i + 1:]:
+            if name == other_name and net != other and box.enlarged(250, 250).overlaps(other_box):
+                sys.exit(f"{net} and {other} touch on {name} at {box.center().x / 1000}, {box.center().y / 1000} um")
 
 
 # ROWS
@@ -323,12 +335,28 @@ def nearest_column(net, x):
 CORE = read_subcircuits("pcg_core", "pcg_pair", "pcg_gyrator", "pcg_range")
 
 
+class Parts(dict):
+    """A block's devices, noting those that its function has drawn."""
+
+    def __init__(self, devices):
+        super().__init__(devices)
+        self.drawn = set()
+        BLOCKS.append(self)
+
+    def __getitem__(self, name):
+        self.drawn.add(name)
+        return super().__getitem__(name)
+
+
+BLOCKS = []
+
+
 def block_nets(instance):
     """A block's devices, and a map of its nets to the core's (xpair's TAIL is xpair.TAIL)."""
     for name, (nodes, model, _) in CORE["pcg_core"][1].items():
         if name.lower() == instance:
             ports = dict(zip(CORE[model][0], nodes))
-            return CORE[model][1], lambda net: ports.get(net, f"{instance}.{net}")
+            return Parts(CORE[model][1]), lambda net: ports.get(net, f"{instance}.{net}")
     raise KeyError(instance)
 
 
@@ -349,6 +377,8 @@ def single(device, net):
 
 def slice_of(device, parts, net, flip=False):
     model, w, l, fingers, source, drain, gate, _ = single(device, net)
+    if fingers % parts:
+        sys.exit(f"a {model} of {fingers} fingers does not split into {parts} equal parts")
     return model, w, l, fingers // parts, source, drain, gate, flip
 
 
@@ -486,6 +516,9 @@ if __name__ == "__main__":
     y = gyrator(y)
     y = pair(y)
     y = range_switch(y)
+    for parts in BLOCKS:
+        if set(parts) - parts.drawn:
+            sys.exit(f"not drawn: {', '.join(sorted(set(parts) - parts.drawn))}")
     finish_routing()
     for net in PORTS:
         x, width, low, high = COLUMNS[net][0]
