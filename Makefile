@@ -1,12 +1,13 @@
 BUILD := build
 CORNER ?= tt
 
+PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: all rtl test system signoff layout picture clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/pcg_bist.vvp
 

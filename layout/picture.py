@@ -10,5 +10,11 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+
+# PCell names and heat markers only clutter the picture
+for layer in view.each_layer():
+    if layer.source_layer in (51, 52, 63):
+        layer.visible = False
+
 view.zoom_fit()
-view.save_image(png, int(sys.argv[3]) if len(sys.argv) > 3 else 900, int(sys.argv[4]) if len(sys.argv) > 4 else 900)
+view.save_image(png, 900, 900)

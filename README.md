@@ -73,13 +73,16 @@ make test       # the BIST self-check in Icarus and the bench cases in tests/cas
 
 `make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner.
 
+The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds and `make picture` renews doc/pcg_core_layout.png from it. `signoff run signoff/pcg_core.toml` checks the drawn core (DRC, LVS, extraction and the swing of the core bench), and doc/layout.md describes the layout, its figures and how to redraw it after a change of the circuit.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cir/ | one subcircuit a file |
+| layout/ | the layout script of pcg_core and the script that draws its picture |
 | bench/ | the ngspice decks that signoff runs, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
 | rtl/ | pcg_bist in SystemVerilog |
-| tests/ | the BIST self-check and the system bench cases |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst) and design failures |
+| tests/ | the BIST self-check, the system bench cases and the planted layout fault (tests/faults) |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review table (design_review.rst), design failures, the layout notes (layout.md) and the layout's picture, made by `make picture` |
