@@ -104,14 +104,15 @@ class Device:
         self.cell = LAYOUT.create_cell(kind, "SG13_dev", parameters)
         self.x, self.y = x, y
         TOP.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(x, y)))
-        self.strips = self._boxes("Metal1", 8)
-        self.gates = self._boxes("GatPoly", 5)
-        self.activ = self.cell.bbox_per_layer(LAYOUT.layer(1, 0)).moved(x, y)
+        self.strips = self._boxes("Metal1")
+        self.gates = self._boxes("GatPoly")
+        self.activ = self.cell.bbox_per_layer(layer("Activ")).moved(x, y)
 
-    def _boxes(self, name, number):
+    def _boxes(self, name):
+        # some PCells draw a shape twice
         boxes = {(b.left, b.bottom, b.right, b.top) for b in
                  (s.shape().bbox().transformed(s.trans()).moved(self.x, self.y)
-                  for s in self.cell.begin_shapes_rec(LAYOUT.layer(number, 0)))}
+                  for s in self.cell.begin_shapes_rec(layer(name)))}
         return sorted(db.Box(*b) for b in boxes)
 
 
@@ -167,6 +168,7 @@ def finish_routing():
     wires = [(net, name, db.Box(x1, y - width // 2, x2, y + width // 2)) for net, name, y, x1, x2, width in TRACKS]
     wires += [(net, "Metal3", db.Box(x - width // 2, low, x + width // 2, high))
               for net, columns in COLUMNS.items() for x, width, low, high in columns if low is not None]
+    wires += PLATES
     for i, (net, name, box) in enumerate(wires):
         for other, other_name, other_box in wires[i + 1:]:
             if name == other_name and net != other and box.enlarged(250, 250).overlaps(other_box):
@@ -282,6 +284,9 @@ def tap(kind, net, y, x1, x2):
 
 # PASSIVES
 
+STRAP = 820  # half the least TopMetal1 width
+PLATES = []  # (net, layer, box) of the capacitors' plates, straps and pads
+
 
 def resistor(device, net, x, y, flip=False):
     # upright, each end on Metal4 to its net's nearest column
@@ -301,29 +306,33 @@ def capacitor(device, net, edge, y, right):
     x = edge + 600 if right else edge - 600 - w
     Device("cmim", {"w": values["w"], "l": values["l"]}, x, y)
     top_net, bottom_net = net(nodes[0]), net(nodes[1])
+    PLATES.append((bottom_net, "Metal5", db.Box(x - 600, y - 600, x + w + 600, y + l + 600)))
+    PLATES.append((top_net, "TopMetal1", db.Box(x + 350, y + 350, x + w - 350, y + l - 350)))
 
     # BOTTOM PLATE
     bx = nearest_column(bottom_net, x + w // 2)
-    assert x - 600 + 700 <= bx <= x + w + 600 - 700, f"{bottom_net} column misses its plate"
-    by = y + l // 2
-    rect("Metal4", bx - 600, by - 600, bx + 600, by + 600)
-    vias("Via4", bx - 600, by - 600, bx + 600, by + 600)
-    track(bottom_net, by, bx - 600, bx + 600, "Metal4", width=1200, reach=False)
+    if not x + 100 <= bx <= x + w - 100:
+        sys.exit(f"no column of {bottom_net} runs under its capacitor's plate")
+    vias("Via4", bx - 600, y + l // 2 - 600, bx + 600, y + l // 2 + 600)
+    track(bottom_net, y + l // 2, bx - 600, bx + 600, "Metal4", width=1200, reach=False)
 
     # TOP PLATE
+    # Straight down to a Metal5 pad below the plate where the column runs under it, else out sideways.
     tx = nearest_column(top_net, x + w // 2)
-    if x + 350 + 820 <= tx <= x + w - 350 - 820:
-        ty = y - 600 - 1600 - 820
-        rect("TopMetal1", tx - 820, ty - 820, tx + 820, y + l // 2)
+    if x + 350 + STRAP <= tx <= x + w - 350 - STRAP:
+        ty = y - 600 - 1600 - STRAP
+        strap = db.Box(tx - STRAP, ty - STRAP, tx + STRAP, y + l // 2)
     else:
         ty = y + l // 2
-        inside = x + 350 + 820 if tx < x else x + w - 350 - 820
-        rect("TopMetal1", min(tx, inside) - 820, ty - 820, max(tx, inside) + 820, ty + 820)
+        inside = x + 350 + STRAP if tx < x else x + w - 350 - STRAP
+        strap = db.Box(min(tx, inside) - STRAP, ty - STRAP, max(tx, inside) + STRAP, ty + STRAP)
+    rect("TopMetal1", strap.left, strap.bottom, strap.right, strap.top)
     rect("TopVia1", tx - 210, ty - 210, tx + 210, ty + 210)
     rect("Metal5", tx - 600, ty - 600, tx + 600, ty + 600)
     vias("Via4", tx - 600, ty - 600, tx + 600, ty + 600)
-    rect("Metal4", tx - 600, ty - 600, tx + 600, ty + 600)
     track(top_net, ty, tx - 600, tx + 600, "Metal4", width=1200, reach=False)
+    PLATES.append((top_net, "TopMetal1", strap))
+    PLATES.append((top_net, "Metal5", db.Box(tx - 600, ty - 600, tx + 600, ty + 600)))
 
 
 def nearest_column(net, x):
