@@ -188,8 +188,8 @@ def wire(net):
 class Row:
     """A line of MOS devices whose sources and drains go down to Metal2 tracks and whose gates go up."""
 
-    def __init__(self, gap=500):
-        self.items, self.gap = [], gap
+    def __init__(self, gap=500, swap_phases=False):
+        self.items, self.gap, self.swap_phases = [], gap, swap_phases
 
     def add(self, model, w, l, fingers, source, drain, gate, flip=False):
         self.items.append((model, w, l, fingers, source, drain, gate, flip))
@@ -204,6 +204,10 @@ class Row:
     def levels(self):
         below = list(dict.fromkeys(net for item in self.items for net in item[4:6]))
         above = list(dict.fromkeys(item[6] for item in self.items))
+        for group in (below, above):
+            if self.swap_phases and "PC" in group and "PC_B" in group:
+                i, j = group.index("PC"), group.index("PC_B")
+                group[i], group[j] = group[j], group[i]
         return below, above
 
     def depth(self):
@@ -414,7 +418,9 @@ def pair(bottom):
     y = pair_row(devices["XN1"], devices["XN2"], net, "VSS").draw(y, symmetric=True) + 600
 
     well = y
-    upper = Row().add(*single(devices["XP5"], net)).add(*single(devices["XP3"], net))
+    # PHASE BALANCE
+    # The phase tracks change places here and in the M2 row, which gives PC and PC_B equal wiring.
+    upper = Row(swap_phases=True).add(*single(devices["XP5"], net)).add(*single(devices["XP3"], net))
     upper.items += pair_row(devices["XP1"], devices["XP2"], net, "VDD").items
     upper.add(*single(devices["XP4"], net)).add(*single(devices["XP6"], net))
     y = upper.draw(y, symmetric=True) + 600
@@ -446,7 +452,7 @@ def gyrator(bottom):
     # START-UP AND M2 PAIR
     y = tap("ptap1", "VSS", y, -24000, 24000) + 300
     small = single(devices["XNN1"], net)
-    row = Row().add(*single(devices["XNP"], net)).add(*small)
+    row = Row(swap_phases=True).add(*single(devices["XNP"], net)).add(*small)
     row.items += pair_row(devices["XM2A"], devices["XM2B"], net, "VSS").items
     row.add(*single(devices["XNN2"], net)).dummy(*small[:3], "VSS")
     y = row.draw(y, symmetric=True) + 300
