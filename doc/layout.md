@@ -17,7 +17,7 @@ Matching is handled as follows:
 - The NMOS and PMOS cross-coupled pairs, the gyrator's M1 and M2 pairs and its PMOS loads are rows A B B A of half devices, with a dummy at each end.
 - The tail mirrors are interdigitated. Each of the four rows holds T1 T2 T1 T2 on the left and the mirror image on the right, where a T1 slice is 8 fingers of MT1 and a T2 slice is 1 finger of MT2. MB sits at the centre of the third row and dummies at the other centres.
 - The range capacitors are mirror images about the axis, and so are the two halves of the switch.
-- PC and PC_B each have one 1.2 um Metal3 column, at x = -3 and +3 um. In every symmetric row both phases' tracks have the same length, and each range capacitor's top plate is reached from its phase column straight below it.
+- PC and PC_B each have one 1.2 um Metal3 column, at x = -3 and +3 um. In every symmetric row both phases' tracks have the same length, and each range capacitor's top plate is reached from its phase column straight below it. Their wiring is balanced as described under Results.
 
 ## Routing
 
@@ -32,11 +32,11 @@ The script stops before writing the GDS when a device of a block is not drawn, w
 | DRC errors (kit's KLayout deck) | 0 | `signoff run signoff/pcg_core.toml --only drc,lvs,pex` |
 | LVS (Magic and netgen) | match | same run |
 | area | 7,936 um² (61.4 by 129.3 um) | same run |
-| wiring_fF, all nets | 718.7 fF | same run |
-| wiring on PC and PC_B | 95.0 and 90.1 fF | summed from build/extracted/pcg_core.spice |
+| wiring_fF, all nets | 720.0 fF | same run |
+| wiring on PC and PC_B, each with the 24.6 fF between them | 93.8 fF each | `python3 tools/phase_wiring.py` on the netlist of `signoff extract signoff/pcg_core.toml pcg_core` |
 | swing at the 600 MHz setting | 86.3% (tt), 15.7% (slow_hot), 94.3% (slow_cold), 90.0% (fast_cold) | core bench, `signoff run signoff/pcg_core.toml --only spec` |
 
-PC carries 4.9 fF more wiring than PC_B. Its neighbours are not mirror images: the start-up NOR and the enable delay are asymmetric circuits, and in each row the phase tracks lie at different depths below the devices.
+The phases' neighbours are not mirror images, because the start-up NOR and the enable delay are asymmetric circuits and in each row one phase track lies deeper than the other. With every row alike, PC carried 95.0 fF and PC_B 90.1 fF. The phase tracks therefore change places in the M2 row and in the PMOS pair row (`swap_phases`), which brings both to 93.8 fF. After a change of the circuit, the sums should be compared again with tools/phase_wiring.py and the rows that swap chosen anew.
 
 The core bench simulates pcg_top with the extracted core and drops the pcg_core_wires estimate, because the extraction holds the core's own wiring. At slow_hot the generator does not start, as with the schematic. At slow_cold the extracted core starts only after about 170 ns, so the bench runs for 300 ns and takes the swing over the last 30 ns, once it moves by less than 1% from the 30 ns before.
 
