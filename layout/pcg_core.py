@@ -168,7 +168,7 @@ def finish_routing():
     wires = [(net, name, db.Box(x1, y - width // 2, x2, y + width // 2)) for net, name, y, x1, x2, width in TRACKS]
     wires += [(net, "Metal3", db.Box(x - width // 2, low, x + width // 2, high))
               for net, columns in COLUMNS.items() for x, width, low, high in columns if low is not None]
-    wires += PLATES
+    wires += PIECES
     for i, (net, name, box) in enumerate(wires):
         for other, other_name, other_box in wires[i + 1:]:
             if name == other_name and net != other and box.enlarged(250, 250).overlaps(other_box):
@@ -289,7 +289,7 @@ def tap(kind, net, y, x1, x2):
 # PASSIVES
 
 STRAP = 820  # half the least TopMetal1 width
-PLATES = []  # (net, layer, box) of the capacitors' plates, straps and pads
+PIECES = []  # (net, layer, box) of the plates, straps and pads, checked for shorts with the wires
 
 
 def resistor(device, net, x, y, flip=False):
@@ -301,6 +301,8 @@ def resistor(device, net, x, y, flip=False):
         centre = end.center()
         stack(centre.x, centre.y, 1, 4)
         track(net(node), centre.y, centre.x - 150, centre.x + 150, "Metal4", width=300)
+        PIECES.extend((net(node), name, db.Box(centre.x - 200, centre.y - 200, centre.x + 200, centre.y + 200))
+                      for name in ("Metal2", "Metal3"))
 
 
 def capacitor(device, net, edge, y, right):
@@ -310,8 +312,8 @@ def capacitor(device, net, edge, y, right):
     x = edge + 600 if right else edge - 600 - w
     Device("cmim", {"w": values["w"], "l": values["l"]}, x, y)
     top_net, bottom_net = net(nodes[0]), net(nodes[1])
-    PLATES.append((bottom_net, "Metal5", db.Box(x - 600, y - 600, x + w + 600, y + l + 600)))
-    PLATES.append((top_net, "TopMetal1", db.Box(x + 350, y + 350, x + w - 350, y + l - 350)))
+    PIECES.append((bottom_net, "Metal5", db.Box(x - 600, y - 600, x + w + 600, y + l + 600)))
+    PIECES.append((top_net, "TopMetal1", db.Box(x + 350, y + 350, x + w - 350, y + l - 350)))
 
     # BOTTOM PLATE
     bx = nearest_column(bottom_net, x + w // 2)
@@ -335,8 +337,8 @@ def capacitor(device, net, edge, y, right):
     rect("Metal5", tx - 600, ty - 600, tx + 600, ty + 600)
     vias("Via4", tx - 600, ty - 600, tx + 600, ty + 600)
     track(top_net, ty, tx - 600, tx + 600, "Metal4", width=1200, reach=False)
-    PLATES.append((top_net, "TopMetal1", strap))
-    PLATES.append((top_net, "Metal5", db.Box(tx - 600, ty - 600, tx + 600, ty + 600)))
+    PIECES.append((top_net, "TopMetal1", strap))
+    PIECES.append((top_net, "Metal5", db.Box(tx - 600, ty - 600, tx + 600, ty + 600)))
 
 
 def nearest_column(net, x):

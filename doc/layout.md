@@ -44,7 +44,7 @@ The run times on this machine were 0.5 s for `make layout`, 1 s for `signoff ext
 
 ## Updating after a change of the circuit
 
-1. Change cir/ and run `make layout`. A new w, l or ng needs nothing more, as long as a pair keeps an even ng and each tail mirror an ng divisible by 16.
+1. Change cir/ and run `make layout`. A new w, l or ng needs nothing more, as long as a pair keeps an even ng, each tail mirror keeps an ng divisible by 16, and no row grows into the resistors beside it (the script reports the wires that meet).
 2. Draw each new device in its block's function (`pair`, `gyrator` or `range_switch`). A MOS goes into a row with `row.add(*single(devices["XNEW"], net))`, a matched pair into `pair_row`, a resistor with `resistor` and a capacitor with `capacitor`. The script names any device that a block leaves out.
 3. Give each new net a column in PLAN, at an x that no other net uses in the same height. The bottom plate of a capacitor needs a column of its net under its Metal5 plate. Its top plate is strapped straight down when the column runs under the plate, and sideways otherwise.
 4. A new PMOS row needs an ntap1 and an NWell as in `pair`, and a new NMOS row a ptap1 within 20 um.
