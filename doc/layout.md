@@ -29,18 +29,18 @@ The script stops before writing the GDS when a device of a block is not drawn, w
 
 | figure | value | run |
 |---|---|---|
-| DRC errors (kit's KLayout deck) | 0 | `signoff run signoff/pcg_core.toml --only drc,lvs,pex` |
+| DRC errors (kit's KLayout deck) | 0 | `signoff run signoff/pcg_core.toml` |
 | LVS (Magic and netgen) | match | same run |
 | area | 7,936 um² (61.4 by 129.3 um) | same run |
 | wiring_fF, all nets | 720.0 fF | same run |
 | wiring on PC and PC_B, each with the 24.6 fF between them | 93.8 fF each | `python3 tools/phase_wiring.py` on the netlist of `signoff extract signoff/pcg_core.toml pcg_core` |
-| swing at the 600 MHz setting | 86.3% (tt), 15.7% (slow_hot), 94.3% (slow_cold), 90.0% (fast_cold) | core bench, `signoff run signoff/pcg_core.toml --only spec` |
+| swing at the 600 MHz setting | 86.2% (tt), 15.7% (slow_hot), 94.3% (slow_cold), 90.0% (fast_cold) | core bench, `signoff run signoff/pcg_core.toml` |
 
 The phases' neighbours are not mirror images, because the start-up NOR and the enable delay are asymmetric circuits and in each row one phase track lies deeper than the other. With every row alike, PC carried 95.0 fF and PC_B 90.1 fF. The phase tracks therefore change places in the M2 row and in the PMOS pair row (`swap_phases`), which brings both to 93.8 fF. After a change of the circuit, the sums should be compared again with tools/phase_wiring.py and the rows that swap chosen anew.
 
 The core bench simulates pcg_top with the extracted core and drops the pcg_core_wires estimate, because the extraction holds the core's own wiring. At slow_hot the generator does not start, as with the schematic. At slow_cold the extracted core starts only after about 170 ns, so the bench runs for 300 ns and takes the swing over the last 30 ns, once it moves by less than 1% from the 30 ns before.
 
-The run times on this machine were 0.5 s for `make layout`, 1 s for `signoff extract signoff/pcg_core.toml pcg_core`, 8 s for DRC, 3 s for LVS and 505 s for the core bench at four corners on two cores (873 CPU seconds).
+The run times on this machine were 0.5 s for `make layout` and 1.2 s for `signoff extract signoff/pcg_core.toml pcg_core`. In `signoff run signoff/pcg_core.toml -j 2`, DRC took 8 s, LVS 4 s, the extraction 4 s, the fault 2 s and the core bench at four corners 520 s, and the whole run used 893 CPU seconds.
 
 ## Updating after a change of the circuit
 
