@@ -1,9 +1,13 @@
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all rtl test system signoff clean
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: rtl
+.PHONY: all rtl test system signoff layout picture clean
+
+all: rtl layout
 
 rtl: $(BUILD)/rtl/pcg_bist.vvp
 
@@ -19,6 +23,17 @@ system: rtl
 
 signoff: rtl
 	signoff run signoff/pcg.toml
+
+layout: $(BUILD)/layout/pcg_core.gds
+
+$(BUILD)/layout/pcg_core.gds: layout/pcg_core.py cir/pcg_core.sp cir/pcg_pair.sp cir/pcg_gyrator.sp cir/pcg_range.sp
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/pcg_core.py $@
+
+picture: doc/pcg_core_layout.png
+
+doc/pcg_core_layout.png: $(BUILD)/layout/pcg_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 clean:
 	rm -rf $(BUILD)
