@@ -26,7 +26,7 @@ signoff: rtl
 
 layout: $(BUILD)/layout/pcg_core.gds
 
-$(BUILD)/layout/pcg_core.gds: layout/pcg_core.py cir/pcg_core.sp cir/pcg_pair.sp cir/pcg_gyrator.sp cir/pcg_range.sp
+$(BUILD)/layout/pcg_core.gds: layout/pcg_core.py cir/pcg_core.sp cir/pcg_pair.sp cir/pcg_gyrator.sp cir/pcg_detect.sp cir/pcg_range.sp
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/pcg_core.py $@
 
