@@ -137,6 +137,7 @@ COLUMNS = {}  # net: [[x, width, bottom, top]]
 
 def track(net, y, x1, x2, name="Metal2", width=300, reach=True):
     # reach: stretched to the nearest column of its net
+    x1, x2 = min(x1, x2), max(x1, x2)
     if reach and COLUMNS.get(net):
         x, half = min(((c[0], c[1] // 2) for c in COLUMNS[net]),
                       key=lambda c: 0 if x1 <= c[0] <= x2 else min(abs(c[0] - x1), abs(c[0] - x2)))
@@ -163,6 +164,21 @@ def finish_routing():
                 via = "Via2" if t[1] == "Metal2" else "Via3"
                 vias(via, x - width // 2, t[2] - t[5] // 2, x + width // 2, t[2] + t[5] // 2)
 
+    # OPENS
+    # Columns of one net are joined only by a track that crosses them all, which a row drawn off the axis may not.
+    for net, columns in COLUMNS.items():
+        pieces = []
+        for t in TRACKS:
+            if t[0] != net:
+                continue
+            crossed = {x for x, width, *_ in columns if t[3] <= x - width // 2 and x + width // 2 <= t[4]}
+            if not crossed:
+                sys.exit(f"a track of {net} at {t[2] / 1000} um reaches no column")
+            joined = [piece for piece in pieces if piece & crossed]
+            pieces = [piece for piece in pieces if not piece & crossed] + [crossed.union(*joined)]
+        if len(pieces) > 1:
+            sys.exit(f"the columns of {net} fall into {len(pieces)} parts")
+
     # SHORTS
     # Two nets' wires on one layer closer than 0.25 um stop the script, so a change shows up here before LVS.
     wires = [(net, name, db.Box(x1, y - width // 2, x2, y + width // 2)) for net, name, y, x1, x2, width in TRACKS]
@@ -178,7 +194,7 @@ def finish_routing():
 # ROWS
 
 GATE_PITCH, SPACE = 550, 250
-WIDE = {"PC", "PC_B", "VSS", "VDD", "xpair.TAIL", "xgyrator.TAIL1"}  # phase and tail currents
+WIDE = {"PC", "PC_B", "VSS", "VDD", "xpair.HEAD", "xgyrator.TAIL1"}  # phase and tail currents
 
 
 def wire(net):
@@ -297,19 +313,20 @@ def resistor(device, net, x, y, flip=False):
     nodes, model, values = device
     cell = Device(model, {"w": values["w"], "l": values["l"], "b": values.get("b", "0")}, x, y)
     ends = sorted(cell.strips, key=lambda box: box.bottom, reverse=flip)
+    centres = {}
     for end, node in zip(ends, nodes[:2]):
-        centre = end.center()
+        centre = centres[node] = end.center()
         stack(centre.x, centre.y, 1, 4)
         track(net(node), centre.y, centre.x - 150, centre.x + 150, "Metal4", width=300)
         PIECES.extend((net(node), name, db.Box(centre.x - 200, centre.y - 200, centre.x + 200, centre.y + 200))
                       for name in ("Metal2", "Metal3"))
+    return centres
 
 
-def capacitor(device, net, edge, y, right):
-    """A MIM whose Metal5 plate has its inner edge at `edge`. The top plate is the first node."""
+def capacitor(device, net, x, y):
+    """A MIM with its lower left corner at x, y. The top plate is the first node."""
     nodes, model, values = device
     w, l = nm(values["w"]), nm(values["l"])
-    x = edge + 600 if right else edge - 600 - w
     Device("cmim", {"w": values["w"], "l": values["l"]}, x, y)
     top_net, bottom_net = net(nodes[0]), net(nodes[1])
     PIECES.append((bottom_net, "Metal5", db.Box(x - 600, y - 600, x + w + 600, y + l + 600)))
@@ -347,7 +364,7 @@ def nearest_column(net, x):
 
 # BLOCKS
 
-CORE = read_subcircuits("pcg_core", "pcg_pair", "pcg_gyrator", "pcg_range")
+CORE = read_subcircuits("pcg_core", "pcg_pair", "pcg_gyrator", "pcg_detect", "pcg_range")
 
 
 class Parts(dict):
@@ -367,7 +384,7 @@ BLOCKS = []
 
 
 def block_nets(instance):
-    """A block's devices, and a map of its nets to the core's (xpair's TAIL is xpair.TAIL)."""
+    """A block's devices, and a map of its nets to the core's (xpair's HEAD is xpair.HEAD)."""
     for name, (nodes, model, _) in CORE["pcg_core"][1].items():
         if name.lower() == instance:
             ports = dict(zip(CORE[model][0], nodes))
@@ -385,9 +402,9 @@ def half(device, net, flip=False):
     return slice_of(device, 2, net, flip)
 
 
-def single(device, net):
+def single(device, net, flip=False):
     (d, g, s, _), _, _ = device
-    return (*size(device), net(s), net(d), net(g), False)
+    return (*size(device), net(s), net(d), net(g), flip)
 
 
 def slice_of(device, parts, net, flip=False):
@@ -397,133 +414,239 @@ def slice_of(device, parts, net, flip=False):
     return model, w, l, fingers // parts, source, drain, gate, flip
 
 
-def pair_row(a, b, net, supply):
+def pair_row(a, b, net, supply, parts=2, swap_phases=False):
     # A B B A with a dummy at each end
     model, w, l, _ = size(a)
-    row = Row()
+    row = Row(swap_phases=swap_phases)
     row.dummy(model, w, l, supply)
-    row.items += [half(a, net), half(b, net), half(b, net, True), half(a, net, True)]
+    row.items += [slice_of(a, parts, net), slice_of(b, parts, net), slice_of(b, parts, net, True),
+                  slice_of(a, parts, net, True)]
     return row.dummy(model, w, l, supply)
 
 
-def pair(bottom):
-    devices, net = block_nets("xpair")
-    n_model, n_w, n_l, _ = size(devices["XN3"])
-    y = tap("ptap1", "VSS", bottom, -15000, 15000) + 300
+def mirrored(device, edge=1000):
+    """Left edges of two MIMs whose Metal5 plates start `edge` either side of the axis."""
+    w = nm(device[2]["w"])
+    return -edge - 600 - w, edge + 600
 
-    footer = Row().add(*single(devices["XN5"], net))
-    footer.dummy(n_model, n_w, n_l, "VSS")
-    footer.items += [half(devices["XN3"], net), half(devices["XN3"], net, True)]
-    footer.dummy(n_model, n_w, n_l, "VSS").add(*single(devices["XN6"], net))
-    y = footer.draw(y, symmetric=True) + 300
 
-    y = pair_row(devices["XN1"], devices["XN2"], net, "VSS").draw(y, symmetric=True) + 600
+def nwell(rows, tap_x, bottom, top):
+    left = min([row.devices[0].activ.left for row in rows] + [-tap_x])
+    right = max([row.devices[-1].activ.right for row in rows] + [tap_x])
+    rect("NWell", left - 310, bottom, right + 310, top + 240)
 
-    well = y
-    # PHASE BALANCE
-    # The phase tracks change places here and in the M2 row, which gives PC and PC_B equal wiring.
-    upper = Row(swap_phases=True).add(*single(devices["XP5"], net)).add(*single(devices["XP3"], net))
-    upper.items += pair_row(devices["XP1"], devices["XP2"], net, "VDD").items
-    upper.add(*single(devices["XP4"], net)).add(*single(devices["XP6"], net))
-    y = upper.draw(y, symmetric=True) + 600
-    top = tap("ntap1", "VDD", y, -15000, 15000)
-    rect("NWell", -15300, well + upper.depth() - 400, 15300, top + 240)
-    return top + 600
+
+LANE = [26500, 28500, 30500, 32500]  # resistors beside the core, mirrored on the left
+OUTER = 35000  # the long gyrator loads
 
 
 def gyrator(bottom):
     devices, net = block_nets("xgyrator")
     model, w, l, _ = size(devices["XMT1"])
-    tail, tail2, bias = devices["XMT1"], devices["XMT2"], devices["XMB"]
+    tail1, tail2 = devices["XMT1"], devices["XMT2"]
 
     # TAIL MIRRORS
-    # Four rows of T1 T2 T1 T2 | centre | T2 T1 T2 T1, with MB in the centre of the third row.
+    # Four rows of T1 T2 T1 | centre | T1 T2 T1. A T1 slice is 8 fingers of MT1 and a T2 slice 5 of MT2.
+    # The centres hold the mirrors' other devices, the diodes in the middle two rows.
+    centres = ["XMK", "XMB", "XMG", "XMR1"]
     y = bottom
-    for index in range(4):
+    rows = []
+    for index, centre in enumerate(centres):
         if index % 2 == 0:
             y = tap("ptap1", "VSS", y, -24000, 24000) + 300
         row = Row().dummy(model, w, l, "VSS")
         for side in (0, 1):
-            group = [slice_of(tail, 16, net, side), slice_of(tail2, 16, net, side)]
-            row.items += group * 2 if side == 0 else group[::-1] * 2
+            row.items += [slice_of(tail1, 16, net, side), slice_of(tail2, 8, net, side),
+                          slice_of(tail1, 16, net, side)]
             if side == 0:
-                row.items.append(single(bias, net) if index == 2 else (model, w, l, 1, "VSS", "VSS", "VSS", False))
+                row.add(*single(devices[centre], net))
         row.dummy(model, w, l, "VSS")
+        rows.append(y)
         y = row.draw(y, symmetric=True) + 300
+    mirrors = rows[0], y
 
-    # START-UP AND M2 PAIR
+    # ENABLES AND BIAS
     y = tap("ptap1", "VSS", y, -24000, 24000) + 300
-    small = single(devices["XNN1"], net)
-    row = Row(swap_phases=True).add(*single(devices["XNP"], net)).add(*small)
-    row.items += pair_row(devices["XM2A"], devices["XM2B"], net, "VSS").items
-    row.add(*single(devices["XNN2"], net)).dummy(*small[:3], "VSS")
-    y = row.draw(y, symmetric=True) + 300
+    row = Row()
+    for name in ("XN1", "XMGO", "XMRO", "XMR4", "XN2", "XMBO", "XMSN"):
+        row.add(*single(devices[name], net))
+    y = row.draw(y) + 300
 
-    # M1 PAIR
+    # M2 AND M1 PAIRS
+    y = pair_row(devices["XM2A"], devices["XM2B"], net, "VSS", swap_phases=True).draw(y, symmetric=True) + 300
     y = pair_row(devices["XM1A"], devices["XM1B"], net, "VSS").draw(y, symmetric=True) + 300
     y = tap("ptap1", "VSS", y, -24000, 24000) + 600
 
-    # PMOS LOAD
+    # PMOS LOADS
+    # Two rows of quarters, A B B A over B A A B.
     well = y
-    row = Row().add(*single(devices["XPN1"], net))
-    row.items += pair_row(devices["XMPA"], devices["XMPB"], net, "VDD").items
-    row.add(*single(devices["XPN2"], net))
-    y = row.draw(y, symmetric=True) + 600
-    top = tap("ntap1", "VDD", y, -15000, 15000)
-    rect("NWell", -15300, well + row.depth() - 400, 15300, top + 240)
+    upper = pair_row(devices["XMPA"], devices["XMPB"], net, "VDD", parts=4)
+    lower = pair_row(devices["XMPB"], devices["XMPA"], net, "VDD", parts=4)
+    y = upper.draw(y, symmetric=True) + 300
+    y = lower.draw(y, symmetric=True) + 300
+    small = Row()
+    for name in ("XP1", "XP2", "XMSP", "XMR2", "XMR3"):
+        small.add(*single(devices[name], net))
+    y = small.draw(y) + 600
+    top = tap("ntap1", "VDD", y, -16000, 16000)
+    nwell([upper, lower, small], 16000, well + upper.depth() - 400, top)
 
-    # RESISTORS AND INTEGRATING CAPACITOR
-    resistor(devices["XRA"], net, -27000, bottom + 14000)
-    resistor(devices["XRB"], net, 26500, bottom + 14000)
-    resistor(devices["XRS"], net, 25000, bottom + 2000)
-    capacitor(devices["XC1"], net, 1000, bottom + 4000, right=True)
+    # CAPACITORS
+    # Over the tail mirrors, mirrored about the axis.
+    y = mirrors[0] + 3000
+    left, right = mirrored(devices["XC1A"])
+    capacitor(devices["XC1A"], net, left, y)
+    capacitor(devices["XC1B"], net, right, y)
+    y += nm(devices["XC1A"][2]["l"]) + 4500
+    left, right = mirrored(devices["XC2A"])
+    capacitor(devices["XC2A"], net, left, y)
+    capacitor(devices["XC2B"], net, right, y)
+
+    # RESISTORS
+    left = resistor(devices["XR2A"], net, -LANE[0] - 500, mirrors[1] - 20000, flip=True)["BIAS2"]
+    right = resistor(devices["XR2B"], net, LANE[0], mirrors[1] - 20000, flip=True)["BIAS2"]
+    track(net("BIAS2"), left.y, left.x, right.x, "Metal4", reach=False)
+    resistor(devices["XRR"], net, LANE[1], bottom + 6000, flip=True)
+    resistor(devices["XRA"], net, -OUTER - 500, bottom + 2000)
+    resistor(devices["XRB"], net, OUTER, bottom + 2000)
+    for side in (-1, 1):
+        track(net("XG"), well - 1500, side * 6000, side * (OUTER + 1750), "Metal4", reach=False)
+    return top + 600
+
+
+def detect(bottom):
+    devices, net = block_nets("xdetect")
+    n_model, n_w, n_l, _ = size(devices["XN3"])
+    y = tap("ptap1", "VSS", bottom, -8000, 8000) + 300
+
+    # SENSING PAIR
+    row = Row().add(*single(devices["XN3"], net))
+    row.add(*single(devices["XN1"], net)).add(*single(devices["XN2"], net, flip=True))
+    y = row.dummy(n_model, n_w, n_l, "VSS").draw(y, symmetric=True) + 600
+
+    # LOAD, RESET AND OUTPUT
+    well = y
+    row = Row()
+    for name in ("XP2", "XP1", "XP3"):
+        row.add(*single(devices[name], net))
+    y = row.draw(y) + 600
+    top = tap("ntap1", "VDD", y, -8000, 8000)
+    nwell([row], 8000, well + row.depth() - 400, top)
+
+    # HOLD CAPACITOR
+    # Centred on the axis, so that its plate lies over both phase columns alike.
+    w = nm(devices["XC1"][2]["w"])
+    capacitor(devices["XC1"], net, -w // 2, top + 3000)
+    return top + 3000 + nm(devices["XC1"][2]["l"]) + 1200
+
+
+def pair(bottom):
+    devices, net = block_nets("xpair")
+    y = tap("ptap1", "VSS", bottom, -18000, 18000) + 300
+
+    # REPLICA AND ENABLE DELAY
+    row = Row()
+    for name in ("XN3", "XN4", "XN5", "XN6", "XN7"):
+        row.add(*single(devices[name], net))
+    y = row.draw(y) + 300
+
+    # NMOS PAIR AND CLAMPS
+    row = Row().add(*single(devices["XN8"], net))
+    row.items += pair_row(devices["XN1"], devices["XN2"], net, "VSS").items
+    y = row.add(*single(devices["XN9"], net, flip=True)).draw(y, symmetric=True) + 600
+
+    # PMOS PAIR AND HEADER
+    # The phase tracks change places in the PMOS pair's row, which gives PC and PC_B equal wiring.
+    well = y
+    upper = pair_row(devices["XP1"], devices["XP2"], net, "VDD", swap_phases=True)
+    y = upper.draw(y, symmetric=True) + 300
+    header = Row().add(*single(devices["XP5"], net)).add(*single(devices["XP6"], net))
+    header.items += [half(devices["XP3"], net), half(devices["XP3"], net, True)]
+    header.add(*single(devices["XP7"], net))
+    y = header.draw(y) + 600
+    top = tap("ntap1", "VDD", y, -18000, 18000)
+    nwell([upper, header], 18000, well + upper.depth() - 400, top)
+
+    # COUPLING CAPACITORS AND BIAS RESISTORS
+    y = bottom + 4000
+    left, right = mirrored(devices["XC2"])
+    capacitor(devices["XC2"], net, left, y)
+    capacitor(devices["XC1"], net, right, y)
+    left = resistor(devices["XR2"], net, -LANE[0] - 500, bottom + 14000)["IPAIR"]
+    right = resistor(devices["XR1"], net, LANE[0], bottom + 14000)["IPAIR"]
+    track(net("IPAIR"), left.y, left.x, right.x, "Metal4", reach=False)
     return top + 600
 
 
 def range_switch(bottom):
     devices, net = block_nets("xrange")
-    y = tap("ptap1", "VSS", bottom, -10000, 10000) + 300
-    foot = single(devices["XN2"], net)
-    row = Row().add(*foot).add(*half(devices["XN1"], net)).add(*half(devices["XN1"], net))
-    y = row.dummy(*foot[:3], "VSS").draw(y, symmetric=True) + 600
+    y = tap("ptap1", "VSS", bottom, -12000, 12000) + 300
+
+    # FOOT AND HOLD LOGIC
+    row = Row()
+    for name in ("XN2", "XN5", "XN7", "XN6", "XN8"):
+        row.add(*single(devices[name], net))
+    y = row.draw(y) + 300
+
+    # SWITCH
+    # The two halves and the terminal pull-downs are mirror images.
+    row = Row().add(*single(devices["XN3"], net)).add(*half(devices["XN1"], net)).add(*half(devices["XN1"], net, True))
+    y = row.add(*single(devices["XN4"], net, flip=True)).draw(y, symmetric=True) + 600
 
     well = y
-    row = Row().add(*single(devices["XP1"], net))
+    row = Row()
+    for name in ("XP1", "XP5", "XP6", "XP7", "XP8"):
+        row.add(*single(devices[name], net))
     y = row.draw(y) + 600
-    top = tap("ntap1", "VDD", y, -3000, 3000)
-    rect("NWell", -3300, well + row.depth() - 400, 3300, top + 240)
+    top = tap("ntap1", "VDD", y, -6000, 6000)
+    nwell([row], 6000, well + row.depth() - 400, top)
 
     # CAPACITORS
     # Mirrored about the axis, each top plate reached from its phase column just below it.
     y = top + 4000
-    capacitor(devices["XC1"], net, -1000, y, right=False)
-    capacitor(devices["XC2"], net, 1000, y, right=True)
+    left, right = mirrored(devices["XC1"])
+    capacitor(devices["XC1"], net, left, y)
+    capacitor(devices["XC2"], net, right, y)
 
     # TERMINAL BIAS
     # The four legs hang beside the core from the top of the capacitors, their MID ends at the top.
     # The inner legs sit higher, so that the outer legs' wires pass under their ends.
     top = y + nm(devices["XC1"][2]["l"]) + 600
     low = top - nm(devices["XR1"][2]["l"]) - 2000
-    resistor(devices["XR1"], net, -30500, low)
-    resistor(devices["XR3"], net, -28500, low + 1500, flip=True)
-    resistor(devices["XR4"], net, 28000, low + 1500, flip=True)
-    resistor(devices["XR2"], net, 30000, low, flip=True)
-    track(net("MID"), top + 1000, -29400, 29400, "Metal4", reach=False)
+    resistor(devices["XR1"], net, -LANE[2] - 500, low)
+    resistor(devices["XR3"], net, -LANE[1] - 500, low + 1500, flip=True)
+    resistor(devices["XR4"], net, LANE[1], low + 1500, flip=True)
+    resistor(devices["XR2"], net, LANE[2], low, flip=True)
+    track(net("MID"), top + 1000, -LANE[2] + 1100, LANE[2] + 1100, "Metal4", reach=False)
     return top + 1500
 
 
 # TOP
-# No two nets share a column's x, but for TAIL and TAIL1, whose blocks lie apart.
+# Nets of different blocks may share a column's x, because their columns lie apart.
 
-PLAN = {"VSS": [(0, 1000), (-22000, 1000), (22000, 1000)], "PC": [(-3000, 1200)], "PC_B": [(3000, 1200)],
-        "VDD": [(-12000, 1000), (12000, 1000)],
-        "xpair.TAIL": [(-1600, 1000), (1600, 1000)], "xgyrator.TAIL1": [(-1600, 1000), (1600, 1000)],
-        "xgyrator.TAIL2": [(-4400, 300), (4400, 300)], "xgyrator.XA": [(-5600, 300)], "xgyrator.XB": [(5600, 300)],
-        "xgyrator.XCM": [(-6800, 300)], "xgyrator.TGATE": [(6800, 300)], "IBIAS": [(-8000, 300)],
-        "xgyrator.LOW": [(8000, 300)], "xgyrator.NA": [(-9200, 300)], "EN": [(-10400, 300)],
-        "xpair.EN_B": [(9200, 300)], "xpair.EN_DLY": [(10400, 300)], "RANGE": [(-13400, 300)],
-        "xrange.SW_A": [(-15000, 300)], "xrange.SW_B": [(15000, 300)], "xrange.TOP": [(-16200, 300)],
-        "xrange.FOOT": [(16200, 300)], "xrange.MID": [(-29250, 300), (29250, 300)]}
+PLAN = {
+    # whole core
+    "VSS": [(0, 1000), (-22000, 1000), (22000, 1000)], "VDD": [(-12000, 1000), (12000, 1000)],
+    "PC": [(-3000, 1200)], "PC_B": [(3000, 1200)], "EN": [(-17000, 300)],
+    # gyrator
+    "xgyrator.TAIL1": [(-1600, 1000), (1600, 1000)], "xgyrator.TAIL2": [(-4400, 300), (4400, 300)],
+    "xgyrator.XA": [(-5600, 300)], "xgyrator.XB": [(5600, 300)],
+    "xgyrator.XG": [(-6800, 300), (6800, 300), (-OUTER - 1500, 300), (OUTER + 1500, 300)],
+    "xgyrator.G2A": [(-8000, 300)], "xgyrator.G2B": [(8000, 300)], "IBIAS": [(-9200, 300)], "IGYR": [(9200, 300)],
+    "xgyrator.TGATE": [(-10400, 300)], "xgyrator.MIRROR": [(10400, 300)],
+    "xgyrator.BIAS2": [(-13400, 300), (13400, 300)], "xgyrator.EN_B": [(-14600, 300)],
+    "xgyrator.ENG_B": [(14600, 300)], "ENG": [(-15800, 300)], "xgyrator.DROP": [(15800, 300)],
+    # detector
+    "xdetect.SENSE": [(-6800, 300)],
+    # pair
+    "xpair.HEAD": [(-1600, 1000), (1600, 1000)], "xpair.GATE_B": [(-8000, 300)], "xpair.GATE_A": [(8000, 300)],
+    "IPAIR": [(-9200, 300), (9200, 300)], "xpair.EN_B": [(-14600, 300)], "xpair.EN_D": [(14600, 300)],
+    "xpair.EN_DB": [(15800, 300)],
+    # range
+    "RANGE": [(-13400, 300)], "xrange.SW_A": [(-19400, 300)], "xrange.SW_B": [(19400, 300)],
+    "xrange.TOP": [(-20600, 300)], "xrange.FOOT": [(20600, 300)], "xrange.HOLD": [(-10400, 300)],
+    "xrange.EN_B": [(-14600, 300)], "xrange.RUN": [(14600, 300)],
+    "xrange.MID": [(-LANE[1] - 250, 300), (LANE[1] + 250, 300)]}
 PORTS = CORE["pcg_core"][0]
 
 if __name__ == "__main__":
@@ -531,6 +654,7 @@ if __name__ == "__main__":
         COLUMNS[net] = [[x, width, None, None] for x, width in spots]
     y = 0
     y = gyrator(y)
+    y = detect(y)
     y = pair(y)
     y = range_switch(y)
     for parts in BLOCKS:
