@@ -180,14 +180,16 @@ def finish_routing():
             sys.exit(f"the columns of {net} fall into {len(pieces)} parts")
 
     # SHORTS
-    # Two nets' wires on one layer closer than 0.25 um stop the script, so a change shows up here before LVS.
+    # Two nets' wires on one layer closer than 0.25 um (1.64 um on TopMetal1) stop the script, so a change shows up
+    # here before LVS.
     wires = [(net, name, db.Box(x1, y - width // 2, x2, y + width // 2)) for net, name, y, x1, x2, width in TRACKS]
     wires += [(net, "Metal3", db.Box(x - width // 2, low, x + width // 2, high))
               for net, columns in COLUMNS.items() for x, width, low, high in columns if low is not None]
     wires += PIECES
     for i, (net, name, box) in enumerate(wires):
         for other, other_name, other_box in wires[i + 1:]:
-            if name == other_name and net != other and box.enlarged(250, 250).overlaps(other_box):
+            space = 1640 if name == "TopMetal1" else 250
+            if name == other_name and net != other and box.enlarged(space, space).overlaps(other_box):
                 sys.exit(f"{net} and {other} touch on {name} at {box.center().x / 1000}, {box.center().y / 1000} um")
 
 
@@ -330,7 +332,7 @@ def capacitor(device, net, x, y):
     Device("cmim", {"w": values["w"], "l": values["l"]}, x, y)
     top_net, bottom_net = net(nodes[0]), net(nodes[1])
     PIECES.append((bottom_net, "Metal5", db.Box(x - 600, y - 600, x + w + 600, y + l + 600)))
-    PIECES.append((top_net, "TopMetal1", db.Box(x + 350, y + 350, x + w - 350, y + l - 350)))
+    PIECES.append((top_net, "TopMetal1", db.Box(x - 40, y - 40, x + w + 40, y + l + 40)))
 
     # BOTTOM PLATE
     bx = nearest_column(bottom_net, x + w // 2)
@@ -436,8 +438,7 @@ def nwell(rows, tap_x, bottom, top):
     rect("NWell", left - 310, bottom, right + 310, top + 240)
 
 
-LANE = [26500, 28500, 30500, 32500]  # resistors beside the core, mirrored on the left
-OUTER = 35000  # the long gyrator loads
+LANE = [26500, 28500, 30500]  # resistors beside the core, mirrored on the left
 
 
 def gyrator(bottom):
@@ -497,7 +498,7 @@ def gyrator(bottom):
     left, right = mirrored(devices["XC1A"])
     capacitor(devices["XC1A"], net, left, y)
     capacitor(devices["XC1B"], net, right, y)
-    y += nm(devices["XC1A"][2]["l"]) + 4500
+    y += nm(devices["XC1A"][2]["l"]) + 5600
     left, right = mirrored(devices["XC2A"])
     capacitor(devices["XC2A"], net, left, y)
     capacitor(devices["XC2B"], net, right, y)
@@ -507,10 +508,14 @@ def gyrator(bottom):
     right = resistor(devices["XR2B"], net, LANE[0], mirrors[1] - 20000, flip=True)["BIAS2"]
     track(net("BIAS2"), left.y, left.x, right.x, "Metal4", reach=False)
     resistor(devices["XRR"], net, LANE[1], bottom + 6000, flip=True)
-    resistor(devices["XRA"], net, -OUTER - 500, bottom + 2000)
-    resistor(devices["XRB"], net, OUTER, bottom + 2000)
+
+    # LOAD RESISTORS
+    # 192 um long and drawn straight, as the schematic gives no bends. Each runs up the whole core from its X end, and
+    # its XG end comes back down a column of its own to the gyrator.
+    resistor(devices["XRA"], net, -LANE[2] - 500, bottom + 4500)
+    resistor(devices["XRB"], net, LANE[2], bottom + 4500)
     for side in (-1, 1):
-        track(net("XG"), well - 1500, side * 6000, side * (OUTER + 1750), "Metal4", reach=False)
+        track(net("XG"), well - 1500, side * 6000, side * (LANE[2] - 500), "Metal4", reach=False)
     return top + 600
 
 
@@ -568,12 +573,12 @@ def pair(bottom):
     nwell([upper, header], 18000, well + upper.depth() - 400, top)
 
     # COUPLING CAPACITORS AND BIAS RESISTORS
-    y = bottom + 4000
+    y = bottom + 5000
     left, right = mirrored(devices["XC2"])
     capacitor(devices["XC2"], net, left, y)
     capacitor(devices["XC1"], net, right, y)
-    left = resistor(devices["XR2"], net, -LANE[0] - 500, bottom + 14000)["IPAIR"]
-    right = resistor(devices["XR1"], net, LANE[0], bottom + 14000)["IPAIR"]
+    left = resistor(devices["XR2"], net, -19000, bottom + 14000)["IPAIR"]
+    right = resistor(devices["XR1"], net, 18500, bottom + 14000)["IPAIR"]
     track(net("IPAIR"), left.y, left.x, right.x, "Metal4", reach=False)
     return top + 600
 
@@ -613,11 +618,11 @@ def range_switch(bottom):
     # The inner legs sit higher, so that the outer legs' wires pass under their ends.
     top = y + nm(devices["XC1"][2]["l"]) + 600
     low = top - nm(devices["XR1"][2]["l"]) - 2000
-    resistor(devices["XR1"], net, -LANE[2] - 500, low)
-    resistor(devices["XR3"], net, -LANE[1] - 500, low + 1500, flip=True)
-    resistor(devices["XR4"], net, LANE[1], low + 1500, flip=True)
-    resistor(devices["XR2"], net, LANE[2], low, flip=True)
-    track(net("MID"), top + 1000, -LANE[2] + 1100, LANE[2] + 1100, "Metal4", reach=False)
+    resistor(devices["XR1"], net, -LANE[1] - 500, low)
+    resistor(devices["XR3"], net, -LANE[0] - 500, low + 1500, flip=True)
+    resistor(devices["XR4"], net, LANE[0], low + 1500, flip=True)
+    resistor(devices["XR2"], net, LANE[1], low, flip=True)
+    track(net("MID"), top + 1000, -LANE[0] - 1150, LANE[0] + 1150, "Metal4", reach=False)
     return top + 1500
 
 
@@ -631,7 +636,7 @@ PLAN = {
     # gyrator
     "xgyrator.TAIL1": [(-1600, 1000), (1600, 1000)], "xgyrator.TAIL2": [(-4400, 300), (4400, 300)],
     "xgyrator.XA": [(-5600, 300)], "xgyrator.XB": [(5600, 300)],
-    "xgyrator.XG": [(-6800, 300), (6800, 300), (-OUTER - 1500, 300), (OUTER + 1500, 300)],
+    "xgyrator.XG": [(-6800, 300), (6800, 300), (-LANE[2] + 750, 300), (LANE[2] - 750, 300)],
     "xgyrator.G2A": [(-8000, 300)], "xgyrator.G2B": [(8000, 300)], "IBIAS": [(-9200, 300)], "IGYR": [(9200, 300)],
     "xgyrator.TGATE": [(-10400, 300)], "xgyrator.MIRROR": [(10400, 300)],
     "xgyrator.BIAS2": [(-13400, 300), (13400, 300)], "xgyrator.EN_B": [(-14600, 300)],
@@ -646,7 +651,7 @@ PLAN = {
     "RANGE": [(-13400, 300)], "xrange.SW_A": [(-19400, 300)], "xrange.SW_B": [(19400, 300)],
     "xrange.TOP": [(-20600, 300)], "xrange.FOOT": [(20600, 300)], "xrange.HOLD": [(-10400, 300)],
     "xrange.EN_B": [(-14600, 300)], "xrange.RUN": [(14600, 300)],
-    "xrange.MID": [(-LANE[1] - 250, 300), (LANE[1] + 250, 300)]}
+    "xrange.MID": [(-LANE[0] - 1000, 300), (LANE[0] + 1000, 300)]}
 PORTS = CORE["pcg_core"][0]
 
 if __name__ == "__main__":
