@@ -206,7 +206,7 @@ def wire(net):
 class Row:
     """A line of MOS devices whose sources and drains go down to Metal2 tracks and whose gates go up."""
 
-    def __init__(self, gap=500, swap_phases=False):
+    def __init__(self, gap=500, swap_phases=()):
         self.items, self.gap, self.swap_phases = [], gap, swap_phases
 
     def add(self, model, w, l, fingers, source, drain, gate, flip=False):
@@ -222,8 +222,8 @@ class Row:
     def levels(self):
         below = list(dict.fromkeys(net for item in self.items for net in item[4:6]))
         above = list(dict.fromkeys(item[6] for item in self.items))
-        for group in (below, above):
-            if self.swap_phases and "PC" in group and "PC_B" in group:
+        for side, group in (("below", below), ("above", above)):
+            if side in self.swap_phases and "PC" in group and "PC_B" in group:
                 i, j = group.index("PC"), group.index("PC_B")
                 group[i], group[j] = group[j], group[i]
         return below, above
@@ -416,7 +416,7 @@ def slice_of(device, parts, net, flip=False):
     return model, w, l, fingers // parts, source, drain, gate, flip
 
 
-def pair_row(a, b, net, supply, parts=2, swap_phases=False):
+def pair_row(a, b, net, supply, parts=2, swap_phases=()):
     # A B B A with a dummy at each end
     model, w, l, _ = size(a)
     row = Row(swap_phases=swap_phases)
@@ -438,6 +438,7 @@ def nwell(rows, tap_x, bottom, top):
     rect("NWell", left - 310, bottom, right + 310, top + 240)
 
 
+SWAP = {"M1": (), "detect": (), "NMOS": ("below",), "PMOS": ()}
 LANE = [26500, 28500, 30500]  # resistors beside the core, mirrored on the left
 
 
@@ -474,8 +475,8 @@ def gyrator(bottom):
     y = row.draw(y) + 300
 
     # M2 AND M1 PAIRS
-    y = pair_row(devices["XM2A"], devices["XM2B"], net, "VSS", swap_phases=True).draw(y, symmetric=True) + 300
-    y = pair_row(devices["XM1A"], devices["XM1B"], net, "VSS").draw(y, symmetric=True) + 300
+    y = pair_row(devices["XM2A"], devices["XM2B"], net, "VSS").draw(y, symmetric=True) + 300
+    y = pair_row(devices["XM1A"], devices["XM1B"], net, "VSS", swap_phases=SWAP["M1"]).draw(y, symmetric=True) + 300
     y = tap("ptap1", "VSS", y, -24000, 24000) + 600
 
     # PMOS LOADS
@@ -525,7 +526,7 @@ def detect(bottom):
     y = tap("ptap1", "VSS", bottom, -8000, 8000) + 300
 
     # SENSING PAIR
-    row = Row().add(*single(devices["XN3"], net))
+    row = Row(swap_phases=SWAP["detect"]).add(*single(devices["XN3"], net))
     row.add(*single(devices["XN1"], net)).add(*single(devices["XN2"], net, flip=True))
     y = row.dummy(n_model, n_w, n_l, "VSS").draw(y, symmetric=True) + 600
 
@@ -556,14 +557,14 @@ def pair(bottom):
     y = row.draw(y) + 300
 
     # NMOS PAIR AND CLAMPS
-    row = Row().add(*single(devices["XN8"], net))
+    row = Row(swap_phases=SWAP["NMOS"]).add(*single(devices["XN8"], net))
     row.items += pair_row(devices["XN1"], devices["XN2"], net, "VSS").items
     y = row.add(*single(devices["XN9"], net, flip=True)).draw(y, symmetric=True) + 600
 
     # PMOS PAIR AND HEADER
     # The phase tracks change places in the PMOS pair's row, which gives PC and PC_B equal wiring.
     well = y
-    upper = pair_row(devices["XP1"], devices["XP2"], net, "VDD", swap_phases=True)
+    upper = pair_row(devices["XP1"], devices["XP2"], net, "VDD", swap_phases=SWAP["PMOS"])
     y = upper.draw(y, symmetric=True) + 300
     header = Row().add(*single(devices["XP5"], net)).add(*single(devices["XP6"], net))
     header.items += [half(devices["XP3"], net), half(devices["XP3"], net, True)]
