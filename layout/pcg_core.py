@@ -438,6 +438,8 @@ def nwell(rows, tap_x, bottom, top):
     rect("NWell", left - 310, bottom, right + 310, top + 240)
 
 
+# PHASE BALANCE
+# The phase tracks below the NMOS pair change places, which gives PC and PC_B equal wiring.
 SWAP = {"M1": (), "detect": (), "NMOS": ("below",), "PMOS": ()}
 LANE = [26500, 28500, 30500]  # resistors beside the core, mirrored on the left
 
@@ -450,12 +452,12 @@ def gyrator(bottom):
     # TAIL MIRRORS
     # Four rows of T1 T2 T1 | centre | T1 T2 T1. A T1 slice is 8 fingers of MT1 and a T2 slice 5 of MT2.
     # The centres hold the mirrors' other devices, the diodes in the middle two rows.
-    centres = ["XMK", "XMB", "XMG", "XMR1"]
     y = bottom
-    rows = []
-    for index, centre in enumerate(centres):
+    for index, centre in enumerate(["XMK", "XMB", "XMG", "XMR1"]):
         if index % 2 == 0:
             y = tap("ptap1", "VSS", y, -24000, 24000) + 300
+        if index == 0:
+            low = y
         row = Row().dummy(model, w, l, "VSS")
         for side in (0, 1):
             row.items += [slice_of(tail1, 16, net, side), slice_of(tail2, 8, net, side),
@@ -463,9 +465,8 @@ def gyrator(bottom):
             if side == 0:
                 row.add(*single(devices[centre], net))
         row.dummy(model, w, l, "VSS")
-        rows.append(y)
         y = row.draw(y, symmetric=True) + 300
-    mirrors = rows[0], y
+    high = y
 
     # ENABLES AND BIAS
     y = tap("ptap1", "VSS", y, -24000, 24000) + 300
@@ -495,7 +496,7 @@ def gyrator(bottom):
 
     # CAPACITORS
     # Over the tail mirrors, mirrored about the axis.
-    y = mirrors[0] + 3000
+    y = low + 3000
     left, right = mirrored(devices["XC1A"])
     capacitor(devices["XC1A"], net, left, y)
     capacitor(devices["XC1B"], net, right, y)
@@ -505,8 +506,8 @@ def gyrator(bottom):
     capacitor(devices["XC2B"], net, right, y)
 
     # RESISTORS
-    left = resistor(devices["XR2A"], net, -LANE[0] - 500, mirrors[1] - 20000, flip=True)["BIAS2"]
-    right = resistor(devices["XR2B"], net, LANE[0], mirrors[1] - 20000, flip=True)["BIAS2"]
+    left = resistor(devices["XR2A"], net, -LANE[0] - 500, high - 20000, flip=True)["BIAS2"]
+    right = resistor(devices["XR2B"], net, LANE[0], high - 20000, flip=True)["BIAS2"]
     track(net("BIAS2"), left.y, left.x, right.x, "Metal4", reach=False)
     resistor(devices["XRR"], net, LANE[1], bottom + 6000, flip=True)
 
@@ -562,7 +563,6 @@ def pair(bottom):
     y = row.add(*single(devices["XN9"], net, flip=True)).draw(y, symmetric=True) + 600
 
     # PMOS PAIR AND HEADER
-    # The phase tracks change places in the PMOS pair's row, which gives PC and PC_B equal wiring.
     well = y
     upper = pair_row(devices["XP1"], devices["XP2"], net, "VDD", swap_phases=SWAP["PMOS"])
     y = upper.draw(y, symmetric=True) + 300
