@@ -42,10 +42,10 @@ XRR  DROP VSS VSS rppd w=0.5u l=38u b=0 ; 20 kohm
 XMRO BIAS2 EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * LOADS AND COMMON MODE
-* The load gates sit 50 mV below the X common mode, which lifts X and gives M1's tail more headroom.
+* The load gates sit 100 mV below the X common mode, which lifts X and gives M1's tail more headroom.
 XMPA XA XG VDD VDD sg13_lv_pmos w=48u l=0.6u ng=24 as=7.54p ad=6.96p ps=59.54u pd=54.96u
 XMPB XB XG VDD VDD sg13_lv_pmos w=48u l=0.6u ng=24 as=7.54p ad=6.96p ps=59.54u pd=54.96u
-XRA  XA XG VSS rppd w=0.5u l=192u b=0 ; 50 kohm, X loss well under its reactance
+XRA  XA XG VSS rppd w=0.5u l=192u b=0 ; 100 kohm, X loss well under its reactance
 XRB  XB XG VSS rppd w=0.5u l=192u b=0
 XMK  XG IGYR VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; 2 uA through the sense resistors
 

@@ -118,7 +118,7 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - V5
      - x at code 15 was 0.16 at slow_hot and 0.11 at slow_cold, with the M1 tail mirror in triode.
      - serious
-     - M2 is coupled from the phases and biased from a replica, and X is lifted by 50 mV. M1's tail is still pinned near the phase trough (C2).
+     - M2 is coupled from the phases and biased from a replica, and X is lifted by 100 mV. M1's tail is still pinned near the phase trough (C2).
      - Gyrator bench: x_code15 at every corner, and range_high.
      - pending, see doc/failures.md
    * - V6

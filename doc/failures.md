@@ -28,7 +28,7 @@ The ranges stay pending after the attempts below. Figures of attempts 2 and 3 co
 2. X was lifted by shifting the load gates below the X common mode, and a PMOS feed supplied 90% of M1's current into the phases. Code 15 at tt reached 650 to 790 MHz, but at slow_hot the swing fell to 0 to 60% and the detector relaxed the amplitude. The feed adds loss where it leaves saturation at the top of the swing.
 3. M1's gates were coupled from X and biased from a replica, and separately M1 was made a class-C pair with a tail a side. The first gave x from 0.05 to 0.30 at tt but a loss of 2.5 to 3.8 mS, and the tank died at tt and slow_hot with code 15. The second had a loss of only 0.1 to 0.3 mS but x of at most 0.13.
 
-The cause common to all three is that M1's drains sit on the rail-to-rail phases. The tail node is pinned near the phase trough for much of each cycle, so the tail mirror is in triode and delivers 2.2 mA of its 10.9 mA at tt and 0.5 of 8.5 mA at slow_cold (design review, case C2), and a wider M1 steers the tail to the high phase, which is a loss. The kept design has a 24 um M1 and a 50 mV X shift. Its best figures are in signoff/pending.
+The cause common to all three is that M1's drains sit on the rail-to-rail phases. The tail node is pinned near the phase trough for much of each cycle, so the tail mirror is in triode and delivers 2.2 mA of its 10.9 mA at tt and 0.5 of 8.5 mA at slow_cold (design review, case C2), and a wider M1 steers the tail to the high phase, which is a loss. The kept design has a 24 um M1 and a 100 mV X shift. Its best figures are in signoff/pending.
 
 ## SBL load
 
