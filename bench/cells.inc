@@ -3,7 +3,6 @@
 .include ../cir/pcg_range.sp
 .include ../cir/pcg_detect.sp
 .include ../cir/pcg_core.sp
-.include ../cir/pcg_core_wires.sp
 .include ../cir/pcg_dac.sp
 .include ../cir/pcg_gen.sp
 .include ../cir/pcg_coil.sp

@@ -16,11 +16,6 @@ pcg core: swing of the phases at the 600 MHz setting, with the extracted core
 .include ../cir/pcg_top.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* CORE WIRING
-* pcg_gen adds an estimate of the wiring inside the core. The extracted core carries its own, so the estimate is empty here.
-.subckt pcg_core_wires PC PC_B VSS
-.ends
-
 .include fixture.inc
 
 .control
