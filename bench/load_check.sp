@@ -103,7 +103,7 @@ XRD_CLK rd_clk clk vlogic 0 sg13g2_buf_1
 XRD_CLK_B rd_clk_b clk_b vlogic 0 sg13g2_buf_1
 
 .save v(pc) v(pc_b) v(pc_src) v(pc_b_src) v(din_a) v(din_b) v(dout_a) v(dout_b) v(clk) v(clk_b)
-.save i(vmpc) i(vmpc_b) i(vpc) i(vpc_b) i(vddd) i(vcc)
+.save v(vddd) v(vcc) i(vmpc) i(vmpc_b) i(vpc) i(vpc_b) i(vddd) i(vcc)
 .save v(xload.xconv_a.eval) v(xload.xconv_a.eval_b) v(xload.xconv_b.eval) v(xload.xconv_b.eval_b)
 .save v(xload.a4) v(xload.a4_b) v(xload.b4) v(xload.b4_b) v(xload.xsaff_a.s_b) v(xload.xsaff_a.r_b)
 
@@ -128,14 +128,14 @@ while run < 3
   let dv = deriv(v(pc))
   let num = i(vmpc)*dv
   let den = dv*dv
-  meas tran num_avg avg num from=$&t0 to=$&t1
-  meas tran den_avg avg den from=$&t0 to=$&t1
+  meas tran num_avg avg num from=$&t0 to=$&t1 >> measures.log
+  meas tran den_avg avg den from=$&t0 to=$&t1 >> measures.log
   let c_pc = num_avg/den_avg
   let dv_b = deriv(v(pc_b))
   let num_b = i(vmpc_b)*dv_b
   let den_b = dv_b*dv_b
-  meas tran num_b_avg avg num_b from=$&t0 to=$&t1
-  meas tran den_b_avg avg den_b from=$&t0 to=$&t1
+  meas tran num_b_avg avg num_b from=$&t0 to=$&t1 >> measures.log
+  meas tran den_b_avg avg den_b from=$&t0 to=$&t1 >> measures.log
   let c_pc_b = num_b_avg/den_b_avg
   let mismatch = 200*abs(c_pc - c_pc_b)/(c_pc + c_pc_b)
 
@@ -143,9 +143,9 @@ while run < 3
   let p_vddd_v = -v(vddd)*i(vddd)
   let p_vcc_v = -v(vcc)*i(vcc)
   let p_clk_v = -v(pc_src)*i(vpc) - v(pc_b_src)*i(vpc_b)
-  meas tran p_vddd avg p_vddd_v from=$&t0 to=$&t1
-  meas tran p_vcc avg p_vcc_v from=$&t0 to=$&t1
-  meas tran p_clk avg p_clk_v from=$&t0 to=$&t1
+  meas tran p_vddd avg p_vddd_v from=$&t0 to=$&t1 >> measures.log
+  meas tran p_vcc avg p_vcc_v from=$&t0 to=$&t1 >> measures.log
+  meas tran p_clk avg p_clk_v from=$&t0 to=$&t1 >> measures.log
 
   * BIT CHECK
   let good_a = 0
@@ -154,8 +154,8 @@ while run < 3
   while k < nbits
     let ta = (0.25 + k + latency)*tper
     let tb = (0.75 + k + latency)*tper
-    meas tran qa find v(dout_a) at=$&ta
-    meas tran qb find v(dout_b) at=$&tb
+    meas tran qa find v(dout_a) at=$&ta >> measures.log
+    meas tran qb find v(dout_b) at=$&tb >> measures.log
     if (qa > 0.6) = pat_a[k]
       let good_a = good_a + 1
     end
@@ -169,15 +169,15 @@ while run < 3
   let evsum_a = v(xload.xconv_a.eval) + v(xload.xconv_a.eval_b)
   let evsum_b = v(xload.xconv_b.eval) + v(xload.xconv_b.eval_b)
   let tfrom = 4*tper
-  meas tran tdin_a when v(din_a)=0.6 cross=1 from=$&tfrom
-  meas tran tclose_a when evsum_a=0.6 fall=1 from=$&tdin_a
-  meas tran tdin_b when v(din_b)=0.6 cross=1 from=$&tfrom
-  meas tran tclose_b when evsum_b=0.6 fall=1 from=$&tdin_b
+  meas tran tdin_a when v(din_a)=0.6 cross=1 from=$&tfrom >> measures.log
+  meas tran tclose_a when evsum_a=0.6 fall=1 from=$&tdin_a >> measures.log
+  meas tran tdin_b when v(din_b)=0.6 cross=1 from=$&tfrom >> measures.log
+  meas tran tclose_b when evsum_b=0.6 fall=1 from=$&tdin_b >> measures.log
 
   * SAFF RESOLUTION
-  meas tran tclk_b when v(clk_b)=0.6 rise=8
-  meas tran tres_a when v(xload.xsaff_a.s_b)=0.6 fall=1 from=$&tclk_b
-  meas tran tres_a2 when v(xload.xsaff_a.r_b)=0.6 fall=1 from=$&tclk_b
+  meas tran tclk_b when v(clk_b)=0.6 rise=8 >> measures.log
+  meas tran tres_a when v(xload.xsaff_a.s_b)=0.6 fall=1 from=$&tclk_b >> measures.log
+  meas tran tres_a2 when v(xload.xsaff_a.r_b)=0.6 fall=1 from=$&tclk_b >> measures.log
   let saff_a_ps = 1e12*(min(tres_a, tres_a2) - tclk_b)
 
   let freq_mhz = f/1e6
