@@ -6,6 +6,7 @@ pcg drift: frequency at the fixed 600 MHz setting over temperature and supply
 .option method=gear reltol=1e-4
 .include cells.inc
 .include fixture.inc
+.include data.inc
 .csparam supply_at_start={vdd}
 .csparam logic_at_start={vcc}
 

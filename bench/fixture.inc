@@ -26,11 +26,7 @@ rcode3 code3_source code3 100
 * GENERATOR WITH ITS LOAD
 xdut pc pc_b en range code0 code1 code2 code3 iref din_a din_b dout_a dout_b clk clk_b vdd vddd vcc 0 pcg_top
 
-* DATA AND CLOCK NEIGHBOURS
-xdrive_a din_a data_a vddd 0 sg13g2_buf_1
-xdrive_b din_b data_b vddd 0 sg13g2_buf_1
-vdata_a data_a 0 0
-vdata_b data_b 0 {vdd}
+* OUTPUT NEIGHBOURS
 xsense_a sense_a dout_a vddd 0 sg13g2_buf_1
 xsense_b sense_b dout_b vddd 0 sg13g2_buf_1
 xsense_clk sense_clk clk vddd 0 sg13g2_buf_1

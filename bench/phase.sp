@@ -6,6 +6,7 @@ pcg phase: PC to PC_B phase at the fixed 600 MHz setting
 .option method=gear reltol=1e-4
 .include cells.inc
 .include fixture.inc
+.include data.inc
 
 .control
 save pc pc_b vdd

@@ -5,6 +5,7 @@ pcg tuning: band edges, swing and start-up from the clamped state
 .option method=gear reltol=1e-4
 .include cells.inc
 .include fixture.inc
+.include data.inc
 
 .control
 save pc pc_b vdd i(vdd) xdut.xgen.xcore.xrange.sw_a xdut.xgen.xcore.xrange.sw_b
