@@ -1,14 +1,17 @@
-pcg tuning: band edges, swing and start-up from the clamped state
+pcg tuning: band edges, swing and start-up from the clamped state, and a restart after disabling
 
 .param vdd=1.2 vcc=0.4
-.param ten=10n range_bit=0 code0=0 code1=0 code2=0 code3=0
+.param ten=10n
+.csparam enable_at={ten}
+.csparam enable_level={vdd}
+.include setting.inc
 .option method=gear reltol=1e-4
 .include cells.inc
 .include fixture.inc
 .include data.inc
 
 .control
-save pc pc_b vdd i(vdd) xdut.xgen.xcore.xrange.sw_a xdut.xgen.xcore.xrange.sw_b
+save pc pc_b vdd i(vdd) i(vcc) xdut.xgen.xcore.xrange.sw_a xdut.xgen.xcore.xrange.sw_b
 
 * RECORDS
 * 0 high range code 0, 1 high range code 15, 2 low range code 15, 3 low range code 0
@@ -25,10 +28,12 @@ let code_bit_of[3] = 0
 
 * RESULTS
 * Each record is destroyed after its measures, so the results live in vectors made before the first run.
-* idd_off has two elements because a one-element vector is a scalar and cannot be indexed.
+* Intermediate measures go to measures.log in the run folder, so that the log holds only the figures.
 let span = 0*vector(4)
 let swing_a = 0*vector(4)
 let swing_b = 0*vector(4)
+let swing_diff = 0*vector(4)
+let swing_common = 0*vector(4)
 let up = 0*vector(4)
 let settled = 0*vector(4)
 let terminal = 0*vector(4)
@@ -47,22 +52,28 @@ while k lt 4
   reset
   tran 20p 310n 0 20p
   let vdiff = v(pc) - v(pc_b)
+  let vcommon = (v(pc) + v(pc_b))/2
   if k eq 0
-    meas tran idd_en_low avg i(vdd) from=4n to=9.9n
+    meas tran idd_en_low avg i(vdd) from=4n to=9.9n >> measures.log
     let idd_off[0] = idd_en_low
   end
 
   * FREQUENCY AND FINAL SWING
-  meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n
-  meas tran pp_a pp v(pc) from=280n to=310n
-  meas tran pp_b pp v(pc_b) from=280n to=310n
-  meas tran pp_early pp v(pc) from=250n to=280n
-  meas tran supply_now avg v(vdd) from=280n to=310n
+  let span_now = 0
+  meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n >> measures.log
+  meas tran pp_a pp v(pc) from=280n to=310n >> measures.log
+  meas tran pp_b pp v(pc_b) from=280n to=310n >> measures.log
+  meas tran pp_early pp v(pc) from=250n to=280n >> measures.log
+  meas tran pp_diff pp vdiff from=280n to=310n >> measures.log
+  meas tran pp_common pp vcommon from=280n to=310n >> measures.log
+  meas tran supply_now avg v(vdd) from=280n to=310n >> measures.log
   let span[k] = span_now
   let swing_a[k] = pp_a
   let swing_b[k] = pp_b
+  let swing_diff[k] = pp_diff/2
+  let swing_common[k] = pp_common
   let supply[k] = supply_now
-  if abs(pp_a/pp_early - 1) lt 0.01
+  if abs(pp_a - pp_early) lt 0.01*pp_early
     let settled[k] = 1
   else
     echo "record $&k: the swing still changes by more than 1% at the end of the record"
@@ -70,23 +81,24 @@ while k lt 4
 
   * START-UP
   * The last 2 ns window whose differential swing is below 90% of the final one ends the start-up.
-  meas tran final pp vdiff from=280n to=310n
+  meas tran final pp vdiff from=280n to=310n >> measures.log
   let level = 0.9*final
-  let up[k] = 10n
-  let from = 10n
-  while from lt 296n
+  let up[k] = enable_at
+  let w = 0
+  while w lt 143
+    let from = enable_at + 2n*w
     let to = from + 2n
-    meas tran window pp vdiff from=$&from to=$&to
+    meas tran window pp vdiff from=$&from to=$&to >> measures.log
     if window lt level
       let up[k] = to
     end
-    let from = to
+    let w = w + 1
   end
 
   * OFF SWITCH TERMINALS IN THE HIGH RANGE
   if range_now eq 0
-    meas tran sw_a min v(xdut.xgen.xcore.xrange.sw_a) from=280n to=310n
-    meas tran sw_b min v(xdut.xgen.xcore.xrange.sw_b) from=280n to=310n
+    meas tran sw_a min v(xdut.xgen.xcore.xrange.sw_a) from=280n to=310n >> measures.log
+    meas tran sw_b min v(xdut.xgen.xcore.xrange.sw_b) from=280n to=310n >> measures.log
     let index_a = 2*k
     let index_b = 2*k + 1
     let terminal[index_a] = sw_a
@@ -96,8 +108,48 @@ while k lt 4
   let k = k + 1
 end
 
+* DISABLE AND RESTART
+* One record at the 600 MHz setting: EN rises at 10 ns, falls at 100 ns while the tank runs and rises
+* again at 150 ns. The disabled currents are read 40 to 50 ns after EN falls.
+let code_now = code600
+let bit0 = code_now - 2*floor(code_now/2)
+let bit1 = floor(code_now/2) - 2*floor(code_now/4)
+let bit2 = floor(code_now/4) - 2*floor(code_now/8)
+let bit3 = floor(code_now/8)
+let range_now = range600
+alterparam range_bit=$&range_now
+alterparam code0=$&bit0
+alterparam code1=$&bit1
+alterparam code2=$&bit2
+alterparam code3=$&bit3
+reset
+let on_at = enable_at + 50p
+alter @ven[pwl] = [ 0 0 $&enable_at 0 $&on_at $&enable_level 100n $&enable_level 100.05n 0 150n 0 150.05n $&enable_level ]
+tran 20p 250n 0 20p
+let vdiff = v(pc) - v(pc_b)
+meas tran running_pp pp vdiff from=90n to=100n >> measures.log
+meas tran record_supply avg v(vdd) from=90n to=100n >> measures.log
+meas tran idd_off_avg avg i(vdd) from=140n to=150n >> measures.log
+meas tran icc_off_avg avg i(vcc) from=140n to=150n >> measures.log
+let ran = (running_pp/2) ge (0.7*record_supply)
+
+* The restart ends with the last 2 ns window below 90% of the swing before EN fell.
+let level = 0.9*running_pp
+let back_at = 150n
+let w = 0
+while w lt 50
+  let from = 150n + 2n*w
+  let to = from + 2n
+  meas tran window pp vdiff from=$&from to=$&to >> measures.log
+  if window lt level
+    let back_at = to
+  end
+  let w = w + 1
+end
+let came_back = ran and (back_at lt 248n)
+
 * FIGURES
-let freq = 20e-6/span
+let freq = 20e-6/(span + (span eq 0))
 let f_high_code0_mhz = freq[0]
 let f_high_code15_mhz = freq[1]
 let f_low_code15_mhz = freq[2]
@@ -111,17 +163,38 @@ let swing_pct = 100*least_a
 if least_b lt least_a
   let swing_pct = 100*least_b
 end
-let startup_ns = 1e9*(vecmax(up) - 10e-9)
-let idd_disabled_ua = -1e6*idd_off[0]
+let diff_swing_pct = 100*vecmin(swing_diff/supply)
+let cm_swing_pct = 100*vecmax(swing_common/supply)
+let startup_ns = 1e9*(vecmax(up) - enable_at)
+let idd_powerup_ua = -1e6*idd_off[0]
 let switch_min_v = vecmin(terminal)
 let unsettled_records = 4 - 4*mean(settled)
-print f_high_code0_mhz f_high_code15_mhz f_low_code0_mhz f_low_code15_mhz
-print low_min_mhz high_max_mhz overlap_mhz idd_disabled_ua switch_min_v unsettled_records
+if vecmin(span) gt 0
+  print f_high_code0_mhz f_high_code15_mhz f_low_code0_mhz f_low_code15_mhz
+  print low_min_mhz high_max_mhz overlap_mhz
+else
+  echo "the band edges and overlap_mhz are not printed: a record has no 20 rising crossings after 270 ns"
+end
+print idd_powerup_ua switch_min_v unsettled_records
 * A record whose swing has not settled gives no swing or start-up figure, so those rows fail.
 if unsettled_records eq 0
-  print swing_pct startup_ns
+  print swing_pct diff_swing_pct cm_swing_pct startup_ns
 else
-  echo "swing_pct and startup_ns are not printed: a record had not settled"
+  echo "swing_pct, diff_swing_pct, cm_swing_pct and startup_ns are not printed: a record had not settled"
+end
+if ran
+  let idd_disabled_ua = -1e6*idd_off_avg
+  let icc_disabled_ua = -1e6*icc_off_avg
+  print idd_disabled_ua icc_disabled_ua
+else
+  echo "idd_disabled_ua, icc_disabled_ua and restart_ns are not printed: the generator was not running when EN fell"
+end
+if came_back
+  let restart_ns = 1e9*(back_at - 150n)
+  print restart_ns
+end
+if ran and not came_back
+  echo "restart_ns is not printed: the swing did not come back to 90% within 98 ns of EN rising again"
 end
 .endc
 
