@@ -131,6 +131,7 @@ meas tran running_pp pp vdiff from=90n to=100n >> measures.log
 meas tran record_supply avg v(vdd) from=90n to=100n >> measures.log
 meas tran idd_off_avg avg i(vdd) from=140n to=150n >> measures.log
 meas tran icc_off_avg avg i(vcc) from=140n to=150n >> measures.log
+meas tran off_pp pp vdiff from=140n to=150n >> measures.log
 let ran = (running_pp/2) ge (0.7*record_supply)
 
 * The restart ends with the last 2 ns window below 90% of the swing before EN fell.
@@ -185,7 +186,8 @@ end
 if ran
   let idd_disabled_ua = -1e6*idd_off_avg
   let icc_disabled_ua = -1e6*icc_off_avg
-  print idd_disabled_ua icc_disabled_ua
+  let disabled_swing_pct = 100*off_pp/(2*record_supply)
+  print idd_disabled_ua icc_disabled_ua disabled_swing_pct
 else
   echo "idd_disabled_ua, icc_disabled_ua and restart_ns are not printed: the generator was not running when EN fell"
 end
