@@ -1,7 +1,9 @@
 BUILD := build
 CORNER ?= tt
+JOBS ?= 2
+CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
 
-.PHONY: all rtl test system signoff clean
+.PHONY: all rtl test system signoff range-step crossings clean
 
 all: rtl
 
@@ -19,6 +21,13 @@ system: rtl
 
 signoff: rtl
 	signoff run signoff/pcg.toml
+
+# OUTSIDE CI
+range-step:
+	cd bench && ../tools/ngrun range_step.sp
+
+crossings: rtl
+	signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator --corner $(CROSSINGS) -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)
