@@ -65,7 +65,6 @@ meas tran final_pp pp vdiff from=150n to=160n >> measures.log
 let final = final_pp/2
 let least_allowed = 0.7*supply
 let settled_at = enable_at
-let least = final
 let windows = floor((150n - enable_at)/2n + 0.5)
 let k = 0
 while k lt windows
@@ -76,26 +75,26 @@ while k lt windows
   if swing lt least_allowed or abs(swing - final) gt 0.05*final
     let settled_at = to
   end
-  if from ge 100n and swing lt least
-    let least = swing
-  end
   let k = k + 1
 end
-let running = (final ge least_allowed) and (least ge least_allowed)
 
 * POWER OVER WHOLE CYCLES
-* Every time below is reset first, because a failed measure keeps the value of the one before.
+* Each time is reset before it is measured, because a failed measure keeps its old value. A signal
+* that never crosses VDD/2 is not timed, and the bench's may_fail lists the times for a clock that
+* stops early.
 let t_start = 0
 let t_stop = 0
 let din_a_edge = 0
 let pc_b_rise = 0
 let din_b_edge = 0
 let pc_rise = 0
-if running
+meas tran clk_low min v(clk) from=100n to=160n >> measures.log
+meas tran clk_high max v(clk) from=100n to=160n >> measures.log
+if (clk_low lt bit) and (clk_high gt bit)
   meas tran t_start when v(clk)=$&bit rise=1 td=100n >> measures.log
   meas tran t_stop when v(clk)=$&bit rise=31 td=100n >> measures.log
 end
-let timed = running and (t_start gt 100n) and (t_stop gt t_start)
+let timed = (t_start gt 100n) and (t_stop gt t_start)
 if timed
   meas tran p_vdd integ i(vdd) from=$&t_start to=$&t_stop >> measures.log
   meas tran p_vddd integ i(vddd) from=$&t_start to=$&t_stop >> measures.log
@@ -106,15 +105,23 @@ if timed
   let load_mw = -1e3*(supply*p_vddd + vcc_level*p_vcc)/window
   let power_mw = generator_mw + load_mw
   let freq_mhz = 30e-6/window
+end
 
-  * SETUP MARGIN AT THE CONVERSION INPUTS
-  * DIN_A must settle before PC_B rises for chain A's first boost, and DIN_B before PC rises.
+* SETUP MARGIN AT THE CONVERSION INPUTS
+* DIN_A must settle before PC_B rises for chain A's first boost, and DIN_B before PC rises.
+meas tran din_a_low min v(din_a) from=120n to=160n >> measures.log
+meas tran din_a_high max v(din_a) from=120n to=160n >> measures.log
+if timed and (din_a_low lt bit) and (din_a_high gt bit)
   meas tran din_a_edge when v(din_a)=$&bit cross=1 td=120n >> measures.log
   meas tran pc_b_rise when v(pc_b)=$&bit rise=1 td=$&din_a_edge >> measures.log
+end
+meas tran din_b_low min v(din_b) from=120n to=160n >> measures.log
+meas tran din_b_high max v(din_b) from=120n to=160n >> measures.log
+if timed and (din_b_low lt bit) and (din_b_high gt bit)
   meas tran din_b_edge when v(din_b)=$&bit cross=1 td=120n >> measures.log
   meas tran pc_rise when v(pc)=$&bit rise=1 td=$&din_b_edge >> measures.log
 end
-let edges = timed and (din_a_edge gt 120n) and (pc_b_rise gt din_a_edge)
+let edges = (din_a_edge gt 120n) and (pc_b_rise gt din_a_edge)
 let edges = edges and (din_b_edge gt 120n) and (pc_rise gt din_b_edge)
 
 * FIGURES
@@ -129,7 +136,7 @@ print swing_pct
 if timed
   print power_mw generator_mw load_mw
 else
-  echo "freq_mhz, power_mw, generator_mw and load_mw are not printed: the swing is below 70% of VDD somewhere after 100 ns"
+  echo "freq_mhz, power_mw, generator_mw and load_mw are not printed: CLK has fewer than 31 rising edges after 100 ns"
 end
 if edges
   let setup_a_ps = 1e12*(pc_b_rise - din_a_edge)
@@ -139,7 +146,7 @@ else
   echo "setup_a_ps and setup_b_ps are not printed: no data edge with a following phase edge after 120 ns"
 end
 print range_setting code_setting
-if running
+if final ge least_allowed
   let settle_ns = 1e9*(settled_at - enable_at)
   print settle_ns
 else
