@@ -189,7 +189,7 @@ if ran
   let disabled_swing_pct = 100*off_pp/(2*record_supply)
   print idd_disabled_ua icc_disabled_ua disabled_swing_pct
 else
-  echo "idd_disabled_ua, icc_disabled_ua and restart_ns are not printed: the generator was not running when EN fell"
+  echo "idd_disabled_ua, icc_disabled_ua, disabled_swing_pct and restart_ns are not printed: the generator was not running when EN fell"
 end
 if came_back
   let restart_ns = 1e9*(back_at - 150n)

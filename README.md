@@ -20,45 +20,61 @@ pcg is a tunable resonant power-clock generator, hard IP on IHP SG13G2. It drive
 
 ## Results
 
-Every figure below is from the schematic (kit transistors with estimated wire loads). None is from the model or an extracted layout yet. The 600 MHz setting is RANGE=0 at code 4, the code nearest 600 MHz at tt, and bench/setting.inc holds it.
+Every figure below is from the schematic (kit transistors with estimated wire loads). None is from the model or an extracted layout yet. The 600 MHz setting is RANGE=0 at code 4, the code nearest 600 MHz at tt, and bench/setting.inc holds it. Each bench is run with `signoff sim signoff/pcg.toml BENCH --corner CORNER`.
 
-| figure | corner | value | run |
+| figure | corner | value | bench |
 |---|---|---|---|
-| bit_errors at the 600 MHz setting | tt | 0 | system bench (`make system`) |
-| frequency at the 600 MHz setting | tt | 600.6 MHz | system bench |
-| swing of PC over VDD at the 600 MHz setting | tt | 86.6% | system bench |
-| total supply power | tt | 3.73 mW | system bench |
-| generator power | tt | 3.64 mW | system bench |
-| SBL load power (VDDD and VCC) | tt | 0.08 mW | system bench |
-| setup margin at the conversion inputs (A, B) | tt | 488 ps, 647 ps | system bench |
-| bit_errors, frequency and total power | fast_cold | 0, 625 MHz, 6.03 mW | system bench, in `signoff run` |
-| low range at code 0 | tt | 533.6 MHz | tuning bench |
-| high range at code 15 | tt | 625.3 MHz | tuning bench |
-| overlap of the ranges | tt | 13.9 MHz | tuning bench |
-| least swing over both ranges at codes 0 and 15 | tt | 82.6% | tuning bench |
-| start-up from EN to 90% of the final swing | tt | 42 ns | tuning bench |
-| supply current with EN low | tt | 69 uA | tuning bench |
-| lowest off-switch terminal voltage | tt | 0.056 V | tuning bench |
-| PC to PC_B phase, 10 mismatch samples | tt | 179.3 to 180.9 deg | phase bench |
-| frequency shift over temperature and supply | tt | 2.5%, 1.6% | drift bench |
-| large-signal x at codes 0, 4 and 15 | tt | 0.044, 0.18, 0.40 | gyrator bench |
-| least gyrator conductance | tt | 580 uS | gyrator bench |
+| bit_errors at the 600 MHz setting | tt | 0 | system (`make system`) |
+| frequency at the 600 MHz setting | tt | 600.6 MHz | system |
+| swing of PC over VDD at the 600 MHz setting | tt | 86.6% | system |
+| total supply power | tt | 3.74 mW | system |
+| generator power | tt | 3.64 mW | system |
+| SBL load power (VDDD and VCC) | tt | 0.09 mW | system |
+| setup margin at the conversion inputs (A, B) | tt | 488 ps, 646 ps | system |
+| EN to a settled swing, ahead of the checker at 60 ns | tt | 24 ns | system |
+| bit_errors, frequency and total power | fast_cold | 0, 625 MHz, 6.04 mW | system |
+| low range at code 0 | tt | 533.6 MHz | tuning |
+| high range at code 15 | tt | 625.3 MHz | tuning |
+| overlap of the ranges | tt | 13.9 MHz | tuning |
+| least swing over both ranges at codes 0 and 15 (PC, PC_B; PC - PC_B) | tt | 82.6%; 81.5% | tuning |
+| largest common-mode swing of (PC + PC_B)/2 | tt | 8.7% | tuning |
+| start-up from EN to 90% of the final swing | tt | 42 ns | tuning |
+| supply current with EN low at power-up | tt | 69 uA | tuning |
+| VDD and VCC current 40 to 50 ns after EN falls on the running generator | tt | 396 uA, -0.3 uA | tuning |
+| restart from EN rising again to 90% of the earlier swing | tt | 24 ns | tuning |
+| lowest off-switch terminal voltage | tt | 0.056 V | tuning |
+| PC to PC_B phase, 10 mismatch samples | tt | 179.3 to 180.9 deg | phase |
+| EN to a settled swing, ahead of the phase window at 90 ns | tt | 16 to 22 ns | phase |
+| frequency shift over supply | tt | 1.6% | drift |
+| large-signal x at codes 0, 4 and 15 | tt | 0.044, 0.18, 0.40 | gyrator |
+| least gyrator conductance | tt | 580 uS | gyrator |
 
-At fast_cold the tuning bench gives 557 to 695 MHz with 54 MHz of overlap, 81% swing and a 20 ns start-up. At slow_hot and slow_cold (ss, 1.08 V) the generator does not start, so those runs give no figures. These rows, range_high at tt, and the parts not built yet are listed in signoff/pending, which CI prints.
+At fast_cold the tuning bench gives 557 to 695 MHz with 54 MHz of overlap, 81% swing, a 20 ns start-up and a 6 ns restart, and the phase and system records settle 10 ns after EN. The drift bench gives no temperature shift at tt or fast_cold, because its 125 C record swings only 62% and 63% of VDD. At slow_hot and slow_cold (ss, 1.08 V) the generator does not start, so those runs give no figures. These rows, range_high at tt, and the parts not built yet are listed in signoff/pending, which CI prints.
+
+The swings and currents above are defined as follows:
+
+| figure | definition |
+|---|---|
+| swing_pct | peak-to-peak of PC and of PC_B over VDD, the smaller of the two |
+| diff_swing_pct, settle_ns | half the peak-to-peak of PC - PC_B over VDD, which equals the swing of each phase when they are complementary |
+| cm_swing_pct | peak-to-peak of (PC + PC_B)/2 over VDD |
+| idd_disabled_ua, icc_disabled_ua | mean current drawn from VDD and from VCC, so a supply that sinks current reads negative |
+
+A RANGE change on the running generator at tt (`make range-step`, outside CI) moves the frequency within 1 MHz of its final value in 100 ns (to the low range) and 50 ns (back to the high range). The off-switch terminals settle within 10 mV in 1.75 us and 1.5 us, because they charge through the 200 kohm divider. When the switch opens its terminals start near VSS, so they dip to -0.50 V in the first microsecond.
 
 ## Simulation time
 
-Every ngspice run uses one thread. The times below are the CPU seconds of each bench at tt in the last whole `signoff run`:
+Every ngspice run uses one thread. The times below are the CPU seconds of each bench at tt, run alone with `signoff sim signoff/pcg.toml BENCH --corner tt -j 1`:
 
 | bench | simulated | CPU time |
 |---|---|---|
-| tuning | 4 records of 310 ns | 642 s |
-| drift | 6 records of 125 ns | 406 s |
-| phase | 10 samples of 125 ns | 805 s |
-| system | 160 ns with the BIST in Icarus | 194 s |
-| gyrator | AC sweeps and short drives | 13 s |
+| tuning | 4 records of 310 ns and one of 250 ns | 367 s |
+| drift | 6 records of 125 ns | 173 s |
+| phase | 10 samples of 125 ns | 402 s |
+| system | 160 ns with the BIST in Icarus | 88 s |
+| gyrator | AC sweeps and short drives | 7 s |
 
-pcg_top alone costs 0.52 to 0.64 CPU seconds per simulated nanosecond, and 1.2 with the BIST through d_cosim. A corner costs about 2,060 CPU seconds, so the four corners come to about 140 CPU minutes. The whole spec check took 1,114 s on 8 cores.
+A corner costs about 1,040 CPU seconds run this way, and `make test` about 180 s. On 8 shared cores the last whole `signoff run` spent about twice the CPU time of a lone run (2,060 s a corner against about 980 s for the same benches alone), so the four corners come to about 150 CPU minutes in CI. The generator does not start at slow_hot and slow_cold, and those runs are shorter.
 
 ## Running
 
@@ -71,15 +87,18 @@ make system     # the system bench at tt: frequency, swing, power and bit errors
 make test       # the BIST self-check in Icarus and the bench cases in tests/cases
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. Two targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (about 1,100 CPU seconds), and `make crossings` runs every bench once at the crossings of doc/crossings.md.
+
+Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cir/ | one subcircuit a file |
-| bench/ | the ngspice decks that signoff runs, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
+| bench/ | the ngspice decks that signoff runs with their shared fixture (fixture.inc, data.inc, latches.inc, setting.inc), range_step.sp, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
+| crossings/ | the crossing corners, outside CI |
 | rtl/ | pcg_bist in SystemVerilog |
-| tests/ | the BIST self-check and the system bench cases |
+| tests/ | the BIST self-check and the bench cases, one folder a bench |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst) and design failures |
+| doc/ | the design review table (design_review.rst), design failures and the crossings |

@@ -12,6 +12,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The generator does not start at slow_hot and slow_cold (ss, 1.08 V) in the last whole run. At slow_hot with code 4 the phases settle together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stays on. Two changes were tried by hand and not kept. A NOR that trips near 0.5 V with a 32 um NMOS pair started slow_hot, but its output integrated the crossings and held the tail bias off while the tank ran, and slow_cold still did not start. The start-up at the slow corners is open, and the next step is a NOR with a fast pull-down and a separate RC filter, together with more NMOS pair gain at ss.
 - At tt and 125 C the 600 MHz setting swings only 62% of VDD (half the peak-to-peak of PC - PC_B over the last 5 ns of the drift record), below the 70% that the swing row asks for. The tuning bench reads the swing at the corner's own temperature only, so it did not show. The drift bench gives no temperature shift at tt until this is mended.
 - The range switch's terminal divider was 21 kohm a leg, not the 200 kohm intended, because rppd is 260 ohm a square. It drew 29 uA and was not gated by EN. It is now rhigh at 200 kohm a leg with an NMOS footer on EN.
+- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V (make range-step at tt), the junction forward bias that the mid-rail bias was meant to avoid. This is open.
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
 
 ## SBL load
