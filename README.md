@@ -87,7 +87,7 @@ make system     # the system bench at tt: frequency, swing, power and bit errors
 make test       # the BIST self-check in Icarus and the bench cases in tests/cases
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. Two targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (about 1,100 CPU seconds), and `make crossings` runs every bench once at the crossings of doc/crossings.md.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. Two targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (about 1,100 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
