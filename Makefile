@@ -1,11 +1,13 @@
 BUILD := build
 CORNER ?= tt
+JOBS ?= 2
+CROSSINGS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
 
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl test system signoff layout picture clean
+.PHONY: all rtl test system signoff layout picture range-step crossings clean
 
 all: rtl layout
 
@@ -18,10 +20,10 @@ $(BUILD)/rtl/pcg_bist.vvp: rtl/pcg_bist.sv
 test: rtl
 	bash tests/run
 
-system: rtl
+system: rtl layout
 	signoff sim signoff/pcg.toml system --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/pcg.toml
 
 layout: $(BUILD)/layout/pcg_core.gds
@@ -34,6 +36,13 @@ picture: doc/pcg_core_layout.png
 
 doc/pcg_core_layout.png: $(BUILD)/layout/pcg_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# OUTSIDE CI
+range-step:
+	cd bench && ../tools/ngrun range_step.sp
+
+crossings: rtl layout
+	signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner $(CROSSINGS) -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

@@ -10,7 +10,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Codes above about 12 never started. With the phases clamped at VDD and the full-code tail already on, M1 pulled both phases to about 0.27 V, which turns M2 off, lifts X and keeps M1 fully on, a stable DC state. A small NOR on PC and PC_B now pulls the tail mirror's gate low while both phases sit below an NMOS threshold. A first fix with a 40 ns RC on the tail gate also started, but left the frequency settling for more than 150 ns.
 - At code 3 the generator reached only 586 MHz for 4.98 mW. The 40 um PMOS pair and the 100 um M1 devices added about 0.4 pF a phase, so the 600 MHz setting needed a large x. With a 28 um PMOS pair and 60 um M1 devices the code nearest 600 MHz (code 4) runs at 601 MHz.
 - The generator did not start at slow_hot and slow_cold (ss, 1.08 V). At slow_hot with code 4 the phases settled together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stayed on, and at slow_cold Vtn + |Vtp| (0.99 V) left the directly cross-coupled pairs in weak inversion at their DC point. Two fixes on that core were tried by hand and not kept: a NOR tripping near 0.5 V with a 32 um NMOS pair, which held the tail off while the tank ran, and a fast NOR with its own filter. The core was then rebuilt: the NMOS pair's gates are coupled through cap_cmim and biased from a replica on IPAIR, the NOR is gone, and a differential swing detector keeps the M1 tail off at the DC point. The start-up bench gives a margin of 2.87, 2.08, 2.93 and 4.59 at tt, slow_hot, slow_cold and fast_cold.
+- At tt and 125 C the 600 MHz setting swings only 62% of VDD (half the peak-to-peak of PC - PC_B over the last 5 ns of the drift record), below the 70% that the swing row asks for. The tuning bench reads the swing at the corner's own temperature only, so it did not show. The drift bench gives no temperature shift at tt until this is mended.
 - The range switch's terminal divider was 21 kohm a leg, not the 200 kohm intended, because rppd is 260 ohm a square. It drew 29 uA and was not gated by EN. It is now rhigh at 200 kohm a leg with an NMOS footer on EN.
+- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V (make range-step at tt), the junction forward bias that the mid-rail bias was meant to avoid. This is open.
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
 
 - With a 20 uA pair bias the start-up margin at slow_hot was 1.70 (start-up bench), because the coil's resistance there is 38% above its 27 C value. The pair bias is now 30 uA, which gives 2.08.
@@ -33,7 +35,7 @@ The cause common to all three is that M1's drains sit on the rail-to-rail phases
 ## SBL load
 
 - The boost latch PMOS devices of sbl_buf and sbl_conv had their wells on VSS. Their sources sit on the phase, so the source junctions were forward-biased whenever the phase was high. The wells are now on the phase.
-- With EN low both phases are held high, and every SBL stage then fights its own evaluation NMOS into VCC. The generator draws about 69 uA from VDD and VCC sinks about 124 uA in this state (transient at tt). This is open, and holding both phases low while disabled is the candidate fix.
+- With EN low both phases were held high, and every SBL stage then fought its own evaluation NMOS into VCC. The generator drew about 69 uA from VDD at power-up and VCC sank about 124 uA in this state, and when EN fell on the running generator VDD still drew 396 uA 40 to 50 ns later (tuning bench at tt, landed core). The rebuilt core holds both phases at VSS while disabled, so the load is unpowered.
 
 ## Benches and logic
 
@@ -42,3 +44,7 @@ The cause common to all three is that M1's drains sit on the rail-to-rail phases
 - The tuning and drift decks lost every measure of the earlier records, because each transient makes a new plot and a measure lives in the plot that was current. The tuning bench now keeps its results in vectors made before the first transient and destroys each record after measuring it.
 - A symmetric latch found metastable by the operating point stays there in a noiseless transient and draws crowbar current. bench/latches.inc gives every latch of the load a defined start.
 - ngspice's `let` reads `>` as an output redirect, so comparisons use `gt`. `meas` does not accept `v(pc,pc_b)`, so the difference is taken with `let`. Kit devices are subcircuits and need an X prefix.
+- The drift bench read drift_temp as met at slow_hot and slow_cold, where the generator does not start. Its records measured the ring-down that follows the release of the clamps. Drift and phase records now give a figure only while the swing stays above 70% of VDD from 100 ns to the end of the record.
+- The load check never printed p_vddd_uw and p_vcc_uw, because v(vddd) and v(vcc) were not saved and the power expressions failed.
+- ngspice 45 dropped the unquoted `$PDK_ROOT` kit lines of cells.inc (one such line alone was read, several were not), so the kit paths are quoted.
+- Every `meas` prints its result, and signoff takes each printed value as a figure, so the system bench's summary line was cut after its intermediate measures. Intermediate measures are now redirected to measures.log in the run folder. A failed measure still prints its failure in the log.
