@@ -14,7 +14,7 @@ pcg core: swing of the phases at the 600 MHz setting, with the extracted core
 .include ../cir/pcg_load.sp
 .include ../cir/pcg_top_wires.sp
 .include ../cir/pcg_top.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 .include fixture.inc
 

@@ -5,6 +5,7 @@ pcg gyrator: stability, and large-signal x on the phases of the running generato
 .option method=gear reltol=1e-4
 .include cells.inc
 .include fixture.inc
+.include data.inc
 
 * PROBE GYRATOR
 * A copy of the gyrator with its own DAC is driven by buffered copies of PC and PC_B, so it sees exactly the waveform of
@@ -28,7 +29,7 @@ vac_a ac_a 0 dc {vdd/2} ac 0.5
 vac_b ac_b 0 dc {vdd/2} ac 0.5 {phase_b}
 
 .control
-save pc pc_b i(epc) i(epc_b) i(vac_a) i(vac_b)
+save pc pc_b vdd i(epc) i(epc_b) i(vac_a) i(vac_b)
 
 * RESULTS
 let x_of = 0*vector(2)
@@ -38,6 +39,7 @@ let amplitude_of = 0*vector(2)
 let diff_min = 0*vector(2)
 let cm_min = 0*vector(2)
 let ltank = 30e-9
+let running = 0*vector(2)
 
 let k = 0
 while k lt 2
@@ -65,26 +67,33 @@ while k lt 2
   alterparam phase_b=180
   reset
   tran 10p 140n 0 10p
-  linearize pc pc_b i(epc) i(epc_b)
+  linearize pc pc_b vdd i(epc) i(epc_b)
+  meas tran supply avg v(vdd) from=110n to=140n >> measures.log
   let vd = v(pc) - v(pc_b)
   let id = (i(epc_b) - i(epc))/2
-  meas tran t_from when vd=0 rise=1 td=110n
-  meas tran t_to when vd=0 rise=11 td=110n
-  meas tran amplitude pp vd from=$&t_from to=$&t_to
+  let t_from = 0
+  let t_to = 0
+  meas tran t_from when vd=0 rise=1 td=110n >> measures.log
+  meas tran t_to when vd=0 rise=11 td=110n >> measures.log
+  meas tran amplitude pp vd from=$&t_from to=$&t_to >> measures.log
   let w = 20*pi/(t_to - t_from)
   let vcos = vd*cos(w*time)
   let vsin = vd*sin(w*time)
   let icos = id*cos(w*time)
   let isin = id*sin(w*time)
-  meas tran vc avg vcos from=$&t_from to=$&t_to
-  meas tran vs avg vsin from=$&t_from to=$&t_to
-  meas tran ic avg icos from=$&t_from to=$&t_to
-  meas tran is avg isin from=$&t_from to=$&t_to
+  meas tran vc avg vcos from=$&t_from to=$&t_to >> measures.log
+  meas tran vs avg vsin from=$&t_from to=$&t_to >> measures.log
+  meas tran ic avg icos from=$&t_from to=$&t_to >> measures.log
+  meas tran is avg isin from=$&t_from to=$&t_to >> measures.log
   let vmag = vc*vc + vs*vs
   let g_of[k] = (ic*vc + is*vs)/vmag
   let x_of[k] = -w*ltank*(ic*vs - is*vc)/vmag
   let f_of[k] = w/(2*pi)
   let amplitude_of[k] = amplitude
+  * A failed crossing keeps its old value, so a record counts only with both crossings and half the supply of swing.
+  if (t_from gt 0) and (t_to gt t_from) and (amplitude gt supply)
+    let running[k] = 1
+  end
   destroy
   let k = k + 1
 end
@@ -92,18 +101,22 @@ end
 * FIGURES
 let min_conductance_us = 1e6*vecmin(diff_min)
 let cm_conductance_us = 1e6*vecmin(cm_min)
-let x_code0 = x_of[0]
-let x_code15 = x_of[1]
-let g_code0_ms = 1e3*g_of[0]
-let g_code15_ms = 1e3*g_of[1]
-let f_code0_mhz = 1e-6*f_of[0]
-let f_code15_mhz = 1e-6*f_of[1]
-* The tank alone rings at f0/sqrt(1 + x0), so the frequencies imply x at code 15.
-let x_implied_code15 = (f_of[1]/f_of[0])^2*(1 + x_of[0]) - 1
-let x_agreement_pct = 100*abs(x_code15/x_implied_code15 - 1)
 print min_conductance_us cm_conductance_us
-print x_code0 x_code15 x_implied_code15 x_agreement_pct
-print g_code0_ms g_code15_ms f_code0_mhz f_code15_mhz
+if mean(running) eq 1
+  let x_code0 = x_of[0]
+  let x_code15 = x_of[1]
+  let g_code0_ms = 1e3*g_of[0]
+  let g_code15_ms = 1e3*g_of[1]
+  let f_code0_mhz = 1e-6*f_of[0]
+  let f_code15_mhz = 1e-6*f_of[1]
+  * The tank alone rings at f0/sqrt(1 + x0), so the frequencies imply x at code 15.
+  let x_implied_code15 = (f_of[1]/f_of[0])^2*(1 + x_of[0]) - 1
+  let x_agreement_pct = 100*abs(x_code15/x_implied_code15 - 1)
+  print x_code0 x_code15 x_implied_code15 x_agreement_pct
+  print g_code0_ms g_code15_ms f_code0_mhz f_code15_mhz
+else
+  echo "x and its agreement are not printed: the tank did not run in both records"
+end
 .endc
 
 .end

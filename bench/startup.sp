@@ -77,9 +77,9 @@ while k lt 32
   let conductance = real(y)
   let y_pair = (i(vpair_b) - i(vpair_a))/2
   let conductance_pair = real(y_pair)
-  meas ac zero when susceptance=0 cross=1
-  meas ac g_net find conductance at=$&zero
-  meas ac g_pair find conductance_pair at=$&zero
+  meas ac zero when susceptance=0 cross=1 >> measures.log
+  meas ac g_net find conductance at=$&zero >> measures.log
+  meas ac g_pair find conductance_pair at=$&zero >> measures.log
   let net[k] = g_net
   let pairs[k] = g_pair
   let freq[k] = zero

@@ -60,7 +60,7 @@ while k lt 4
 
   * FREQUENCY AND FINAL SWING
   let span_now = 0
-  meas tran span_now trig vdiff val=0 rise=1 td=270n targ vdiff val=0 rise=21 td=270n >> measures.log
+  meas tran span_now trig vdiff val=0 rise=1 td=280n targ vdiff val=0 rise=11 td=280n >> measures.log
   meas tran pp_a pp v(pc) from=280n to=310n >> measures.log
   meas tran pp_b pp v(pc_b) from=280n to=310n >> measures.log
   meas tran pp_early pp v(pc) from=250n to=280n >> measures.log
@@ -150,7 +150,7 @@ end
 let came_back = ran and (back_at lt 248n)
 
 * FIGURES
-let freq = 20e-6/(span + (span eq 0))
+let freq = 10e-6/(span + (span eq 0))
 let f_high_code0_mhz = freq[0]
 let f_high_code15_mhz = freq[1]
 let f_low_code15_mhz = freq[2]
