@@ -3,20 +3,34 @@
 pcg is a tunable resonant power-clock generator, hard IP on IHP SG13G2. It drives the complementary power clocks PC and PC_B of Subthreshold Boost Logic (SBL) near 600 MHz from 1.08 to 1.32 V and -40 to 125 C. A 2N2P core rings a 30 nH off-chip coil in parallel with a gyrator-C active inductor. A 4-bit current DAC sets the gyrator bias for fine tuning, and the RANGE pin switches a cap_cmim pair across the tank for a second, lower band. Each phase drives a 5 pF SBL load, and a small BIST block sends a PRBS7 pattern through that load on the generated clocks.
 
 ```
-  IREF, CODE[3:0] -> pcg_dac --IBIAS--+
-                                      v
-  EN ---------> +------------- pcg_core --------------------+
-  RANGE ------> | pcg_pair    pcg_gyrator    pcg_range      |
-                +---------- PC ---------------- PC_B -------+
-                             |                    |
+  IREF, CODE[3:0] -> pcg_dac --IBIAS, IPAIR, IGYR--+
+                                                   v
+  EN ---------> +------------------- pcg_core ------------------------+
+  RANGE ------> | pcg_pair   pcg_gyrator   pcg_detect   pcg_range     |
+                +------------ PC -------------------- PC_B -----------+
+                               |                        |
                 pcg_coil: 30 nH, 11 ohm (off chip)
-                             |                    |
+                               |                        |
                 pcg_load, 5 pF a phase:
                   chain A: sbl_conv (PC_B) -> 4 x sbl_buf -> sbl_saff -> DOUT_A
                   chain B: sbl_conv (PC)   -> 4 x sbl_buf -> sbl_saff -> DOUT_B
                   pcg_clkbuf: PC -> CLK, PC_B -> CLK_B
   pcg_bist (rtl/, d_cosim): PRBS7 -> DIN_A, DIN_B; DOUT_A, DOUT_B -> good-bit counters
 ```
+
+## Operation
+
+The NMOS pair's gates are coupled from the opposite phase through cap_cmim and biased through rhigh from a replica diode on IPAIR (30 uA at 27 C), so the pair's current at the DC point is set by a bias and not by what Vtn + |Vtp| leaves at 1.08 V. The PMOS pair is cross-coupled directly, acts as a diode at DC and sets the phases' DC level. Start-up rests on the pairs' negative conductance at that DC point, which the start-up bench measures at every code in both ranges.
+
+The gyrator is four NMOS in a loop: the M1 pair on the phases with a tail of 128 units of the DAC current, and the M2 pair coupled from the phases with a fixed tail of 40 units of IGYR (10 uA) and a replica bias that keeps its tail in saturation. pcg_detect senses PC - PC_B with two NMOS whose sources sit on the opposite phase, so the common mode cannot trip it. Until the tank swings by more than an NMOS threshold, the M1 tail's gate is held low, so the gyrator draws no current at the DC point and any collapse of the swing switches it off again.
+
+With EN low, a PMOS header opens the PMOS pair, the pair's bias and every bias of the DAC and the gyrator are pulled low, and NMOS clamps hold PC and PC_B at VSS. VSS was chosen over VDD because with both phases high every SBL stage fights its own evaluation NMOS (69 uA from VDD and 124 uA into VCC with the landed core), while with both low the load is unpowered. PC is released two gate delays before PC_B, so every start has the same sign.
+
+IREF is PTAT (20 uA at 27 C), as the bench's source supplies it. We keep it PTAT because the pair's start-up conductance then varies little with temperature. A constant reference would not raise the gyrator's reach at slow_cold, where M1's tail is limited by triode headroom and not by the reference (doc/failures.md, Tuning range).
+
+RANGE=1 switches the 0.8 pF range capacitors in through a 50 um NMOS. In the high range the off terminals are held at mid-rail through rhigh, and while EN is low or RANGE is high they are pulled to VSS.
+
+The 600 MHz setting is RANGE=0 at code 12, the code nearest 600 MHz at tt, and bench/setting.inc holds it. It moved from code 4 to code 12 with the rebuilt core.
 
 ## Results
 
