@@ -11,7 +11,7 @@ pcg phase: PC to PC_B phase at the fixed 600 MHz setting
 
 .control
 save pc pc_b vdd
-tran 10p 125n 0 10p
+tran 20p 125n 0 20p
 * Intermediate measures go to measures.log in the run folder, so that the log holds only the figures.
 meas tran supply avg v(vdd) from=100n to=125n >> measures.log
 let half = supply/2
