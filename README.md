@@ -34,36 +34,35 @@ The 600 MHz setting is RANGE=0 at code 12, the code nearest 600 MHz at tt, and b
 
 ## Results
 
-Every figure below is from the schematic (kit transistors with estimated wire loads). None is from the model or an extracted layout yet. The 600 MHz setting is RANGE=0 at code 4, the code nearest 600 MHz at tt, and bench/setting.inc holds it. Each bench is run with `signoff sim signoff/pcg.toml BENCH --corner CORNER`.
+Every figure below comes from one whole `signoff run signoff/pcg.toml -j 6` on a clean clone, with pcg_core extracted from its drawn layout (capacitance only) and the rest of pcg_top as schematic. The model is not built yet. Rows still missed are listed in signoff/pending, which CI prints.
 
-| figure | corner | value | bench |
-|---|---|---|---|
-| bit_errors at the 600 MHz setting | tt | 0 | system (`make system`) |
-| frequency at the 600 MHz setting | tt | 600.6 MHz | system |
-| swing of PC over VDD at the 600 MHz setting | tt | 86.6% | system |
-| total supply power | tt | 3.74 mW | system |
-| generator power | tt | 3.64 mW | system |
-| SBL load power (VDDD and VCC) | tt | 0.09 mW | system |
-| setup margin at the conversion inputs (A, B) | tt | 488 ps, 646 ps | system |
-| EN to a settled swing, ahead of the checker at 60 ns | tt | 24 ns | system |
-| bit_errors, frequency and total power | fast_cold | 0, 625 MHz, 6.04 mW | system |
-| low range at code 0 | tt | 533.6 MHz | tuning |
-| high range at code 15 | tt | 625.3 MHz | tuning |
-| overlap of the ranges | tt | 13.9 MHz | tuning |
-| least swing over both ranges at codes 0 and 15 (PC, PC_B; PC - PC_B) | tt | 82.6%; 81.5% | tuning |
-| largest common-mode swing of (PC + PC_B)/2 | tt | 8.7% | tuning |
-| start-up from EN to 90% of the final swing | tt | 42 ns | tuning |
-| supply current with EN low at power-up | tt | 69 uA | tuning |
-| VDD and VCC current 40 to 50 ns after EN falls on the running generator | tt | 396 uA, -0.3 uA | tuning |
-| restart from EN rising again to 90% of the earlier swing | tt | 24 ns | tuning |
-| lowest off-switch terminal voltage | tt | 0.056 V | tuning |
-| PC to PC_B phase, 10 mismatch samples | tt | 179.3 to 180.9 deg | phase |
-| EN to a settled swing, ahead of the phase window at 90 ns | tt | 16 to 22 ns | phase |
-| frequency shift over supply | tt | 1.6% | drift |
-| large-signal x at codes 0, 4 and 15 | tt | 0.044, 0.18, 0.40 | gyrator |
-| least gyrator conductance | tt | 580 uS | gyrator |
+| figure | tt | slow_hot | slow_cold | fast_cold | bench |
+|---|---|---|---|---|---|
+| bit_errors at the 600 MHz setting | 0 | 0 | 0 | 0 | system |
+| frequency at the 600 MHz setting (MHz) | 587.7 | 545.8 | 532.7 | 629.5 | system |
+| total supply power (mW) | 4.54 | 2.87 | 1.65 | 8.11 | system |
+| generator power (mW) | 4.45 | 2.80 | 1.59 | 7.98 | system |
+| setup margin at the conversion inputs A, B (ps) | 523, 653 | 399, 594 | 432, 508 | 563, 677 | system |
+| EN to a settled swing, checker released at 60 ns (ns) | 62 | 66 | 34 | 48 | system |
+| high range, codes 0 and 15 (MHz) | 561.9, 588.9 | 540.2, 547.9 | 531.4, 533.6 | 579.0, 632.4 | tuning |
+| low range, codes 0 and 15 (MHz) | 528.3, 554.3 | 507.4, 515.2 | 499.5, 501.7 | 546.0, 596.3 | tuning |
+| overlap of the ranges (MHz) | -7.6 | -25.0 | -29.7 | 17.3 | tuning |
+| least swing of PC and PC_B over VDD (%) | 91.0 | 78.2 | 98.4 | 90.6 | tuning |
+| largest common-mode swing (%) | 6.4 | 4.2 | 3.5 | 7.1 | tuning |
+| start-up from EN to 90% of the final swing (ns) | 32 | 60 | 66 | 14 | tuning |
+| restart after EN low for 50 ns (ns) | 20 | 38 | 32 | 14 | tuning |
+| VDD current 40 to 50 ns after EN falls (uA) | 0.08 | 0.31 | 0.13 | 0.04 | tuning |
+| VDD current with EN low at power-up (uA) | 9.6 | 9.0 | 8.8 | 6.0 | tuning |
+| PC to PC_B phase, 10 mismatch samples (deg) | 179.4 to 180.2 | 180.3 to 180.9 | 179.9 to 180.4 | 179.0 to 179.7 | phase |
+| frequency shift over temperature, supply (%) | 1.6, 2.2 | 1.7, 2.1 | none (failed operating point) | 2.0, 1.8 | drift |
+| start-up margin, pairs' conductance over the rest of the tank's loss | 3.33 | 2.09 | 3.49 | 4.92 | startup |
+| net conductance at the DC point, worst setting (mS) | -3.16 | -2.09 | -2.71 | -3.84 | startup |
+| large-signal x at codes 0 and 15 (probe gyrator) | 0.059, 0.190 | 0.070, 0.114 | 0.027, 0.041 | 0.041, 0.277 | gyrator |
+| least differential, common-mode conductance of the gyrator (uS) | 216, -4181 | 115, -1968 | 29, -818 | 261, -6110 | gyrator |
 
-At fast_cold the tuning bench gives 557 to 695 MHz with 54 MHz of overlap, 81% swing, a 20 ns start-up and a 6 ns restart, and the phase and system records settle 10 ns after EN. The drift bench gives no temperature shift at tt or fast_cold, because its 125 C record swings only 62% and 63% of VDD. At slow_hot and slow_cold (ss, 1.08 V) the generator does not start, so those runs give no figures. These rows, range_high at tt, and the parts not built yet are listed in signoff/pending, which CI prints.
+The drawn core passes DRC and LVS and swings 93.1%, 82.9%, 100.6% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
+
+What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). The settle time of the system bench is 2 to 6 ns longer than the 60 ns that its checker allows at tt and slow_hot, although no bit is lost. At slow_cold one drift record fails its operating point. The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
 
 The swings and currents above are defined as follows:
 
@@ -74,21 +73,22 @@ The swings and currents above are defined as follows:
 | cm_swing_pct | peak-to-peak of (PC + PC_B)/2 over VDD |
 | idd_disabled_ua, icc_disabled_ua | mean current drawn from VDD and from VCC, so a supply that sinks current reads negative |
 
-A RANGE change on the running generator at tt (`make range-step`, outside CI) moves the frequency within 1 MHz of its final value in 100 ns (to the low range) and 50 ns (back to the high range). The off-switch terminals settle within 10 mV in 1.75 us and 1.5 us, because they charge through the 200 kohm divider. When the switch opens its terminals start near VSS, so they dip to -0.50 V in the first microsecond.
+A RANGE change on the running generator (`make range-step`, outside CI, schematic core) and the crossings (`make crossings`) were run on the landed core only, so their figures in the Crossings note and in doc/failures.md do not describe this core yet.
 
 ## Simulation time
 
-Every ngspice run uses one thread. The times below are the CPU seconds of each bench at tt, run alone with `signoff sim signoff/pcg.toml BENCH --corner tt -j 1`:
+Every ngspice run uses one thread. The times below are the wall seconds of each run of the last whole `signoff run signoff/pcg.toml -j 6` on 8 cores, added over the runs of each bench. The machine also ran the core's own configuration and a few other simulations at the time, so each run shared its core and these sums overstate the CPU time of a lone run (by about two, on the landed core).
 
-| bench | simulated | CPU time |
-|---|---|---|
-| tuning | 4 records of 310 ns and one of 250 ns | 367 s |
-| drift | 6 records of 125 ns | 173 s |
-| phase | 10 samples of 125 ns | 402 s |
-| system | 160 ns with the BIST in Icarus | 88 s |
-| gyrator | AC sweeps and short drives | 7 s |
+| bench | simulated a corner | runs | sum of run times |
+|---|---|---|---|
+| tuning | 4 records of 310 ns and one of 250 ns | 4 | 5,471 s |
+| phase | 10 samples of 125 ns | 40 | 6,293 s |
+| drift | 6 records of 125 ns | 4 | 2,610 s |
+| system | 160 ns with the BIST in Icarus | 4 | 1,207 s |
+| gyrator | AC sweeps and two records of 140 ns | 4 | 1,633 s |
+| startup | operating point and AC at 32 settings | 4 | 620 s |
 
-A corner costs about 1,040 CPU seconds run this way, and `make test` about 180 s. On 8 shared cores the last whole `signoff run` spent about twice the CPU time of a lone run (2,060 s a corner against about 980 s for the same benches alone), so the four corners come to about 150 CPU minutes in CI. The generator does not start at slow_hot and slow_cold, and those runs are shorter.
+The extracted core made every bench slower than on the schematic. The phase records have since moved to a 20 ps step, which gave the same phase (179.86 deg) and settle time (60 ns) at tt and 29% less CPU time in a lone run. `signoff run signoff/pcg_core.toml -j 2` took 1,351 CPU seconds, most of it the core bench. The whole CI run on 8 cores took about 55 minutes of wall time, so the sums above add up to more than the 200 CPU minutes that a 2-core machine allows, and this is listed in signoff/pending.
 
 ## Running
 
