@@ -6,7 +6,7 @@ The sign-off corners pair slow transistors with slow passives and the low supply
 make crossings
 ```
 
-The target runs `signoff sim crossings/pcg_crossings.toml` on the tuning, phase, drift, system and gyrator benches at every crossing, on two cores, and prints every figure. The configuration is kept outside signoff/, so CI does not run it.
+The target runs `signoff sim crossings/pcg_crossings.toml` on the tuning, phase, drift, system, gyrator and startup benches at every crossing, on two cores, and prints every figure. The configuration is kept outside signoff/, so CI does not run it.
 
 | crossing | process | VDD | temperature | passives (res, cap) |
 |---|---|---|---|---|
@@ -19,7 +19,7 @@ slow_cold is also a sign-off corner. It is repeated here so that one run covers 
 
 ## Results
 
-The whole set has not been run yet, because the core is being redesigned. The table is filled from the first whole run on the new core, and a bench that stops working or misses a row at a crossing is mended and kept as a row, or listed in signoff/pending.
+The whole set has not been run on the rebuilt core yet. The table is filled from its first whole run, and a bench that stops working or misses a row at a crossing is mended and kept as a row, or listed in signoff/pending.
 
 | bench | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|
@@ -28,3 +28,4 @@ The whole set has not been run yet, because the core is being redesigned. The ta
 | drift | | | | |
 | system | | | | |
 | gyrator | | | | |
+| startup | | | | |

@@ -10,9 +10,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Codes above about 12 never started. With the phases clamped at VDD and the full-code tail already on, M1 pulled both phases to about 0.27 V, which turns M2 off, lifts X and keeps M1 fully on, a stable DC state. A small NOR on PC and PC_B now pulls the tail mirror's gate low while both phases sit below an NMOS threshold. A first fix with a 40 ns RC on the tail gate also started, but left the frequency settling for more than 150 ns.
 - At code 3 the generator reached only 586 MHz for 4.98 mW. The 40 um PMOS pair and the 100 um M1 devices added about 0.4 pF a phase, so the 600 MHz setting needed a large x. With a 28 um PMOS pair and 60 um M1 devices the code nearest 600 MHz (code 4) runs at 601 MHz.
 - The generator did not start at slow_hot and slow_cold (ss, 1.08 V). At slow_hot with code 4 the phases settled together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stayed on, and at slow_cold Vtn + |Vtp| (0.99 V) left the directly cross-coupled pairs in weak inversion at their DC point. Two fixes on that core were tried by hand and not kept: a NOR tripping near 0.5 V with a 32 um NMOS pair, which held the tail off while the tank ran, and a fast NOR with its own filter. The core was then rebuilt: the NMOS pair's gates are coupled through cap_cmim and biased from a replica on IPAIR, the NOR is gone, and a differential swing detector keeps the M1 tail off at the DC point. The start-up bench gives a margin of 2.87, 2.08, 2.93 and 4.59 at tt, slow_hot, slow_cold and fast_cold.
-- At tt and 125 C the 600 MHz setting swings only 62% of VDD (half the peak-to-peak of PC - PC_B over the last 5 ns of the drift record), below the 70% that the swing row asks for. The tuning bench reads the swing at the corner's own temperature only, so it did not show. The drift bench gives no temperature shift at tt until this is mended.
+- With the landed core, the 600 MHz setting swung only 62% of VDD at tt and 125 C (half the peak-to-peak of PC - PC_B over the last 5 ns of the drift record), below the 70% that the swing row asks for. The tuning bench reads the swing at the corner's own temperature only, so it did not show. With the rebuilt core the drift bench's 125 C records run above 70% and give a frequency at tt, slow_hot and fast_cold (whole run on the extracted core).
 - The range switch's terminal divider was 21 kohm a leg, not the 200 kohm intended, because rppd is 260 ohm a square. It drew 29 uA and was not gated by EN. It is now rhigh at 200 kohm a leg with an NMOS footer on EN.
-- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V (make range-step at tt), the junction forward bias that the mid-rail bias was meant to avoid. This is open.
+- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V (make range-step at tt), the junction forward bias that the mid-rail bias was meant to avoid. This was seen on the landed core and has not been rerun on the rebuilt one, whose terminals are held at VSS in the low range as before, so it is still open.
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
 
 - With a 20 uA pair bias the start-up margin at slow_hot was 1.70 (start-up bench), because the coil's resistance there is 38% above its 27 C value. The pair bias is now 30 uA, which gives 2.08.
