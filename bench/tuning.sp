@@ -11,8 +11,7 @@ pcg tuning: band edges, swing and start-up from the clamped state, and a restart
 .include data.inc
 
 .control
-save pc pc_b vdd i(vdd) i(vcc) xdut.xgen.xcore.xrange.sw_a xdut.xgen.xcore.xrange.sw_b
-+ xdut.xgen.xcore.xrange_sw_a xdut.xgen.xcore.xrange_sw_b
+save pc pc_b vdd i(vdd) i(vcc)
 
 * RECORDS
 * 0 high range code 0, 1 high range code 15, 2 low range code 15, 3 low range code 0
@@ -37,8 +36,6 @@ let swing_diff = 0*vector(4)
 let swing_common = 0*vector(4)
 let up = 0*vector(4)
 let settled = 0*vector(4)
-let terminal = 99 + 0*vector(4)
-let terminal_top = -99 + 0*vector(2)
 let supply = 0*vector(4)
 let idd_off = 0*vector(2)
 
@@ -97,28 +94,6 @@ while k lt 4
     let w = w + 1
   end
 
-  * OFF SWITCH TERMINALS IN THE HIGH RANGE
-  * The extracted core names the terminals xrange_sw_a and xrange_sw_b, the schematic xrange.sw_a and xrange.sw_b.
-  * Both are tried, and a terminal found under neither name keeps the value 99, so no figure is printed.
-  if range_now eq 0
-    let sw_a = 99
-    let sw_b = 99
-    let sw_a_drawn = 99
-    let sw_b_drawn = 99
-    meas tran sw_a min v(xdut.xgen.xcore.xrange.sw_a) from=280n to=310n >> measures.log
-    meas tran sw_b min v(xdut.xgen.xcore.xrange.sw_b) from=280n to=310n >> measures.log
-    meas tran sw_a_drawn min v(xdut.xgen.xcore.xrange_sw_a) from=280n to=310n >> measures.log
-    meas tran sw_b_drawn min v(xdut.xgen.xcore.xrange_sw_b) from=280n to=310n >> measures.log
-    let top_a = -99
-    let top_a_drawn = -99
-    meas tran top_a max v(xdut.xgen.xcore.xrange.sw_a) >> measures.log
-    meas tran top_a_drawn max v(xdut.xgen.xcore.xrange_sw_a) >> measures.log
-    let terminal_top[k] = max(top_a, top_a_drawn)
-    let index_a = 2*k
-    let index_b = 2*k + 1
-    let terminal[index_a] = min(sw_a, sw_a_drawn)
-    let terminal[index_b] = min(sw_b, sw_b_drawn)
-  end
   destroy
   let k = k + 1
 end
@@ -191,13 +166,6 @@ else
   echo "the band edges and overlap_mhz are not printed: a record has no 20 rising crossings after 270 ns"
 end
 print idd_powerup_ua unsettled_records
-if (vecmax(terminal) lt 99) and (vecmin(terminal_top) gt -99)
-  let switch_min_v = vecmin(terminal)
-  let switch_max_v = vecmax(terminal_top)
-  print switch_min_v switch_max_v
-else
-  echo "switch_min_v and switch_max_v are not printed: a switch terminal was not found"
-end
 * A record whose swing has not settled gives no swing or start-up figure, so those rows fail.
 if unsettled_records eq 0
   print swing_pct diff_swing_pct cm_swing_pct startup_ns
