@@ -30,7 +30,7 @@ IREF is PTAT (20 uA at 27 C), as the bench's source supplies it. We keep it PTAT
 
 RANGE=1 switches the 0.8 pF range capacitors in through a 50 um NMOS. In the high range the off terminals are held at mid-rail through rhigh, and while EN is low or RANGE is high they are pulled to VSS.
 
-The 600 MHz setting is RANGE=0 at code 12, the code nearest 600 MHz at tt, and bench/setting.inc holds it. It moved from code 4 to code 12 with the rebuilt core.
+The 600 MHz setting is RANGE=0 at code 12, and bench/setting.inc holds it. Code 12 was the code nearest 600 MHz at tt on the schematic core (599.9 MHz in a hand run of pcg_top). On the extracted core codes 12 to 15 give 587.7 to 588.9 MHz, so code 15 is now the nearer one, and signoff/pending lists this until the tuning range is mended.
 
 ## Results
 
