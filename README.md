@@ -88,7 +88,7 @@ Every ngspice run uses one thread. The times below are the wall seconds of each 
 | gyrator | AC sweeps and two records of 140 ns | 4 | 1,633 s |
 | startup | operating point and AC at 32 settings | 4 | 620 s |
 
-The extracted core made every bench slower than on the schematic. The phase records have since moved to a 20 ps step, which gave the same phase (179.86 deg) and settle time (60 ns) at tt and 29% less CPU time in a lone run. `signoff run signoff/pcg_core.toml -j 2` took 1,351 CPU seconds, most of it the core bench. The whole `signoff run signoff/pcg.toml` took about 55 minutes of wall time on 8 cores before the planted fault was added. In the last whole run of .ci/run the fault's start-up run at slow_cold, with the pair's bias cut to a tenth, searched for its operating point for more than 20 minutes, while the other three corners caught the fault within 3 minutes. The sums above add up to more than the 200 CPU minutes that a 2-core machine allows, and this is listed in signoff/pending.
+The extracted core made every bench slower than on the schematic. The phase records have since moved to a 20 ps step, which gave the same phase (179.86 deg) and settle time (60 ns) at tt and 29% less CPU time in a lone run. `signoff run signoff/pcg_core.toml -j 2` took 1,351 CPU seconds, most of it the core bench. The whole `signoff run signoff/pcg.toml` took about 55 minutes of wall time on 8 cores. The sums above add up to more than the 200 CPU minutes that a 2-core machine allows, and this is listed in signoff/pending.
 
 ## Running
 
