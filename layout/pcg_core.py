@@ -416,6 +416,13 @@ def slice_of(device, parts, net, flip=False):
     return model, w, l, fingers // parts, source, drain, gate, flip
 
 
+def singles(devices, names, net):
+    row = Row()
+    for name in names:
+        row.add(*single(devices[name], net))
+    return row
+
+
 def pair_row(a, b, net, supply, parts=2, swap_phases=()):
     # A B B A with a dummy at each end
     model, w, l, _ = size(a)
@@ -470,10 +477,7 @@ def gyrator(bottom):
 
     # ENABLES AND BIAS
     y = tap("ptap1", "VSS", y, -24000, 24000) + 300
-    row = Row()
-    for name in ("XN1", "XMGO", "XMRO", "XMR4", "XN2", "XMBO", "XMSN"):
-        row.add(*single(devices[name], net))
-    y = row.draw(y) + 300
+    y = singles(devices, ("XN1", "XMGO", "XMRO", "XMR4", "XN2", "XMBO", "XMSN"), net).draw(y) + 300
 
     # M2 AND M1 PAIRS
     y = pair_row(devices["XM2A"], devices["XM2B"], net, "VSS").draw(y, symmetric=True) + 300
@@ -533,9 +537,7 @@ def detect(bottom):
 
     # LOAD, RESET AND OUTPUT
     well = y
-    row = Row()
-    for name in ("XP2", "XP1", "XP3"):
-        row.add(*single(devices[name], net))
+    row = singles(devices, ("XP2", "XP1", "XP3"), net)
     y = row.draw(y) + 600
     top = tap("ntap1", "VDD", y, -8000, 8000)
     nwell([row], 8000, well + row.depth() - 400, top)
@@ -552,10 +554,7 @@ def pair(bottom):
     y = tap("ptap1", "VSS", bottom, -18000, 18000) + 300
 
     # REPLICA AND ENABLE DELAY
-    row = Row()
-    for name in ("XN3", "XN4", "XN5", "XN6", "XN7"):
-        row.add(*single(devices[name], net))
-    y = row.draw(y) + 300
+    y = singles(devices, ("XN3", "XN4", "XN5", "XN6", "XN7"), net).draw(y) + 300
 
     # NMOS PAIR AND CLAMPS
     row = Row(swap_phases=SWAP["NMOS"]).add(*single(devices["XN8"], net))
@@ -589,10 +588,7 @@ def range_switch(bottom):
     y = tap("ptap1", "VSS", bottom, -12000, 12000) + 300
 
     # FOOT AND HOLD LOGIC
-    row = Row()
-    for name in ("XN2", "XN5", "XN7", "XN6", "XN8"):
-        row.add(*single(devices[name], net))
-    y = row.draw(y) + 300
+    y = singles(devices, ("XN2", "XN5", "XN7", "XN6", "XN8"), net).draw(y) + 300
 
     # SWITCH
     # The two halves and the terminal pull-downs are mirror images.
@@ -600,9 +596,7 @@ def range_switch(bottom):
     y = row.add(*single(devices["XN4"], net, flip=True)).draw(y, symmetric=True) + 600
 
     well = y
-    row = Row()
-    for name in ("XP1", "XP5", "XP6", "XP7", "XP8"):
-        row.add(*single(devices[name], net))
+    row = singles(devices, ("XP1", "XP5", "XP6", "XP7", "XP8"), net)
     y = row.draw(y) + 600
     top = tap("ntap1", "VDD", y, -6000, 6000)
     nwell([row], 6000, well + row.depth() - 400, top)
