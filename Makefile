@@ -7,9 +7,9 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl test system signoff layout picture range-step crossings clean
+.PHONY: all rtl test system signoff layout extract picture range-step crossings clean
 
-all: rtl layout
+all: rtl layout extract
 
 rtl: $(BUILD)/rtl/pcg_bist.vvp
 
@@ -20,10 +20,10 @@ $(BUILD)/rtl/pcg_bist.vvp: rtl/pcg_bist.sv
 test: rtl
 	bash tests/run
 
-system: rtl layout
+system: rtl layout extract
 	signoff sim signoff/pcg.toml system --corner $(CORNER)
 
-signoff: rtl layout
+signoff: rtl layout extract
 	signoff run signoff/pcg.toml
 
 layout: $(BUILD)/layout/pcg_core.gds
@@ -31,6 +31,13 @@ layout: $(BUILD)/layout/pcg_core.gds
 $(BUILD)/layout/pcg_core.gds: layout/pcg_core.py cir/pcg_core.sp cir/pcg_pair.sp cir/pcg_gyrator.sp cir/pcg_detect.sp cir/pcg_range.sp
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/pcg_core.py $@
+
+# The extracted core for simulation: Magic's netlist through signoff, with parallel fingers merged.
+extract: $(BUILD)/extracted/pcg_core_merged.spice
+
+$(BUILD)/extracted/pcg_core_merged.spice: $(BUILD)/layout/pcg_core.gds tools/merge_fingers.py
+	signoff extract signoff/pcg_core.toml pcg_core
+	python3 tools/merge_fingers.py $(BUILD)/extracted/pcg_core.spice $@
 
 picture: doc/pcg_core_layout.png
 
@@ -41,8 +48,9 @@ doc/pcg_core_layout.png: $(BUILD)/layout/pcg_core.gds layout/picture.py
 range-step:
 	cd bench && ../tools/ngrun range_step.sp
 
-crossings: rtl layout
-	signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner $(CROSSINGS) -j $(JOBS)
+crossings: rtl layout extract
+	signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings/corners
+	signoff sim crossings/pcg_crossings.toml startup --corner slow_cold --samples 10 -j $(JOBS) --out $(BUILD)/crossings/samples
 
 clean:
 	rm -rf $(BUILD)

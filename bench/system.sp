@@ -31,27 +31,27 @@ acount [d_good_a0 d_good_a1 d_good_a2 d_good_a3 d_good_a4 d_good_a5
 .control
 save pc pc_b vdd vcc clk din_a din_b i(vdd) i(vddd) i(vcc) i(vref_supply)
 + good_a0 good_a1 good_a2 good_a3 good_a4 good_a5 good_b0 good_b1 good_b2 good_b3 good_b4 good_b5
-tran 10p 160n 0 10p
+tran 10p 175n 0 10p
 
 * Intermediate measures go to measures.log in the run folder, so that the log holds only the figures.
-meas tran supply avg v(vdd) from=100n to=150n >> measures.log
-meas tran vcc_level avg v(vcc) from=100n to=150n >> measures.log
-meas tran pc_swing pp v(pc) from=100n to=150n >> measures.log
+meas tran supply avg v(vdd) from=115n to=165n >> measures.log
+meas tran vcc_level avg v(vcc) from=115n to=165n >> measures.log
+meas tran pc_swing pp v(pc) from=115n to=165n >> measures.log
 let bit = supply/2
 
 * GOOD-BIT COUNT AT THE END OF THE WINDOW
-meas tran ga0 find v(good_a0) at=158n >> measures.log
-meas tran ga1 find v(good_a1) at=158n >> measures.log
-meas tran ga2 find v(good_a2) at=158n >> measures.log
-meas tran ga3 find v(good_a3) at=158n >> measures.log
-meas tran ga4 find v(good_a4) at=158n >> measures.log
-meas tran ga5 find v(good_a5) at=158n >> measures.log
-meas tran gb0 find v(good_b0) at=158n >> measures.log
-meas tran gb1 find v(good_b1) at=158n >> measures.log
-meas tran gb2 find v(good_b2) at=158n >> measures.log
-meas tran gb3 find v(good_b3) at=158n >> measures.log
-meas tran gb4 find v(good_b4) at=158n >> measures.log
-meas tran gb5 find v(good_b5) at=158n >> measures.log
+meas tran ga0 find v(good_a0) at=173n >> measures.log
+meas tran ga1 find v(good_a1) at=173n >> measures.log
+meas tran ga2 find v(good_a2) at=173n >> measures.log
+meas tran ga3 find v(good_a3) at=173n >> measures.log
+meas tran ga4 find v(good_a4) at=173n >> measures.log
+meas tran ga5 find v(good_a5) at=173n >> measures.log
+meas tran gb0 find v(good_b0) at=173n >> measures.log
+meas tran gb1 find v(good_b1) at=173n >> measures.log
+meas tran gb2 find v(good_b2) at=173n >> measures.log
+meas tran gb3 find v(good_b3) at=173n >> measures.log
+meas tran gb4 find v(good_b4) at=173n >> measures.log
+meas tran gb5 find v(good_b5) at=173n >> measures.log
 let good_a = (ga0 gt bit) + 2*(ga1 gt bit) + 4*(ga2 gt bit) + 8*(ga3 gt bit) + 16*(ga4 gt bit) + 32*(ga5 gt bit)
 let good_b = (gb0 gt bit) + 2*(gb1 gt bit) + 4*(gb2 gt bit) + 8*(gb3 gt bit) + 16*(gb4 gt bit) + 32*(gb5 gt bit)
 let bit_errors = 64 - good_a - good_b
@@ -61,11 +61,11 @@ let bit_errors = 64 - good_a - good_b
 * complementary. It has settled at the end of the last 2 ns window below 70% of VDD or more than 5% off
 * the swing over the last 10 ns.
 let vdiff = v(pc) - v(pc_b)
-meas tran final_pp pp vdiff from=150n to=160n >> measures.log
+meas tran final_pp pp vdiff from=165n to=175n >> measures.log
 let final = final_pp/2
 let least_allowed = 0.7*supply
 let settled_at = enable_at
-let windows = floor((150n - enable_at)/2n + 0.5)
+let windows = floor((165n - enable_at)/2n + 0.5)
 let k = 0
 while k lt windows
   let from = enable_at + 2n*k
@@ -88,13 +88,13 @@ let din_a_edge = 0
 let pc_b_rise = 0
 let din_b_edge = 0
 let pc_rise = 0
-meas tran clk_low min v(clk) from=100n to=160n >> measures.log
-meas tran clk_high max v(clk) from=100n to=160n >> measures.log
+meas tran clk_low min v(clk) from=115n to=175n >> measures.log
+meas tran clk_high max v(clk) from=115n to=175n >> measures.log
 if (clk_low lt bit) and (clk_high gt bit)
-  meas tran t_start when v(clk)=$&bit rise=1 td=100n >> measures.log
-  meas tran t_stop when v(clk)=$&bit rise=31 td=100n >> measures.log
+  meas tran t_start when v(clk)=$&bit rise=1 td=115n >> measures.log
+  meas tran t_stop when v(clk)=$&bit rise=31 td=115n >> measures.log
 end
-let timed = (t_start gt 100n) and (t_stop gt t_start)
+let timed = (t_start gt 115n) and (t_stop gt t_start)
 if timed
   meas tran p_vdd integ i(vdd) from=$&t_start to=$&t_stop >> measures.log
   meas tran p_vddd integ i(vddd) from=$&t_start to=$&t_stop >> measures.log
@@ -109,20 +109,20 @@ end
 
 * SETUP MARGIN AT THE CONVERSION INPUTS
 * DIN_A must settle before PC_B rises for chain A's first boost, and DIN_B before PC rises.
-meas tran din_a_low min v(din_a) from=120n to=160n >> measures.log
-meas tran din_a_high max v(din_a) from=120n to=160n >> measures.log
+meas tran din_a_low min v(din_a) from=135n to=175n >> measures.log
+meas tran din_a_high max v(din_a) from=135n to=175n >> measures.log
 if timed and (din_a_low lt bit) and (din_a_high gt bit)
-  meas tran din_a_edge when v(din_a)=$&bit cross=1 td=120n >> measures.log
+  meas tran din_a_edge when v(din_a)=$&bit cross=1 td=135n >> measures.log
   meas tran pc_b_rise when v(pc_b)=$&bit rise=1 td=$&din_a_edge >> measures.log
 end
-meas tran din_b_low min v(din_b) from=120n to=160n >> measures.log
-meas tran din_b_high max v(din_b) from=120n to=160n >> measures.log
+meas tran din_b_low min v(din_b) from=135n to=175n >> measures.log
+meas tran din_b_high max v(din_b) from=135n to=175n >> measures.log
 if timed and (din_b_low lt bit) and (din_b_high gt bit)
-  meas tran din_b_edge when v(din_b)=$&bit cross=1 td=120n >> measures.log
+  meas tran din_b_edge when v(din_b)=$&bit cross=1 td=135n >> measures.log
   meas tran pc_rise when v(pc)=$&bit rise=1 td=$&din_b_edge >> measures.log
 end
-let edges = (din_a_edge gt 120n) and (pc_b_rise gt din_a_edge)
-let edges = edges and (din_b_edge gt 120n) and (pc_rise gt din_b_edge)
+let edges = (din_a_edge gt 135n) and (pc_b_rise gt din_a_edge)
+let edges = edges and (din_b_edge gt 135n) and (pc_rise gt din_b_edge)
 
 * FIGURES
 let range_setting = range600
@@ -136,14 +136,14 @@ print swing_pct
 if timed
   print power_mw generator_mw load_mw
 else
-  echo "freq_mhz, power_mw, generator_mw and load_mw are not printed: CLK has fewer than 31 rising edges after 100 ns"
+  echo "freq_mhz, power_mw, generator_mw and load_mw are not printed: CLK has fewer than 31 rising edges after 115 ns"
 end
 if edges
   let setup_a_ps = 1e12*(pc_b_rise - din_a_edge)
   let setup_b_ps = 1e12*(pc_rise - din_b_edge)
   print setup_a_ps setup_b_ps
 else
-  echo "setup_a_ps and setup_b_ps are not printed: no data edge with a following phase edge after 120 ns"
+  echo "setup_a_ps and setup_b_ps are not printed: no data edge with a following phase edge after 135 ns"
 end
 print range_setting code_setting
 if final ge least_allowed

@@ -71,7 +71,7 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The off range switch swung below VSS.
      - serious
      - The off terminals are held near mid-rail through kit resistors.
-     - bench/range_step.sp (make range-step, outside CI). The tuning bench's terminal figure was dropped, because signoff voids a run whose probe names the schematic's net inside the extracted core.
+     - bench/range_step.sp (make range-step, outside CI, schematic core): in the high range the terminals settle at 0.593 V, but after each release from VSS they take 1,500 ns to get there and dip to -0.503 V meanwhile (doc/failures.md). The tuning bench's terminal figure was dropped, because signoff voids a run whose probe names the schematic's net inside the extracted core.
      - pending
    * - R11
      - Two bands of 8% could not cover 560 to 640 MHz at every corner.
@@ -197,8 +197,8 @@ The plan was reviewed before any design work, and every finding was serious enou
      - With EN low and RANGE low the range terminals sat at VDD, and every enable lifted them to 2.3 V at tt and 2.6 V at fast_cold.
      - serious
      - The terminals are held at VSS whenever EN is low or RANGE is high, and the divider's top opens with them.
-     - bench/range_step.sp (make range-step, outside CI), not yet rerun on the rebuilt core.
-     - built, pending its run
+     - bench/range_step.sp (make range-step, outside CI, schematic core of this build): in the low range the terminals sit at 0.9 mV, reached within 50 ns of RANGE rising. While EN is low the same pull-downs hold them, but no bench records the terminals through a disable and enable.
+     - built, the enable not recorded
    * - C8
      - The M2 tail dropped to 182 of 311 uA at slow_cold when its node reached 0.18 V.
      - minor

@@ -73,7 +73,7 @@ The swings and currents above are defined as follows:
 | cm_swing_pct | peak-to-peak of (PC + PC_B)/2 over VDD |
 | idd_disabled_ua, icc_disabled_ua | mean current drawn from VDD and from VCC, so a supply that sinks current reads negative |
 
-A RANGE change on the running generator (`make range-step`, outside CI, schematic core) and the crossings (`make crossings`) were run on the landed core only, so their figures in the Crossings note and in doc/failures.md do not describe this core yet.
+A RANGE change on the running generator (`make range-step`, outside CI, schematic core) settles its frequency within 50 ns in both directions, but after RANGE falls the switch terminals need 1.5 us to reach mid-rail and dip to -0.50 V meanwhile (doc/failures.md). The crossings (`make crossings`, extracted core) keep every row but the tuning range and the gyrator rows, and doc/crossings.md gives their figures.
 
 ## Simulation time
 
@@ -101,11 +101,11 @@ make system     # the system bench at tt: frequency, swing, power and bit errors
 make test       # the BIST self-check in Icarus and the bench cases in tests/cases
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. Two targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (about 1,100 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. Two targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
-The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds and `make picture` renews doc/pcg_core_layout.png from it. `signoff run signoff/pcg_core.toml` checks the drawn core (DRC, LVS, extraction and the swing of the core bench), and doc/layout.md describes the layout, its figures and how to redraw it after a change of the circuit.
+The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds and `make picture` renews doc/pcg_core_layout.png from it. `make extract` writes the extracted core that signoff/pcg.toml simulates, Magic's netlist with its parallel fingers merged (doc/layout.md). `signoff run signoff/pcg_core.toml` checks the drawn core (DRC, LVS, extraction and the swing of the core bench), and doc/layout.md describes the layout, its figures and how to redraw it after a change of the circuit.
 
 ## Layout of the repository
 
@@ -115,7 +115,8 @@ The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds an
 | layout/ | the layout script of pcg_core and the script that draws its picture |
 | bench/ | the ngspice decks that signoff runs with their shared fixture (fixture.inc, data.inc, latches.inc, setting.inc), range_step.sp, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
 | crossings/ | the crossing corners, outside CI |
+| tools/ | ngrun, which runs a deck by hand at tt; merge_fingers.py, which merges the parallel fingers of the extracted core for simulation (`make extract`); phase_wiring.py, which sums the wiring capacitance of PC and PC_B |
 | rtl/ | pcg_bist in SystemVerilog |
-| tests/ | the BIST self-check, the bench cases (one folder a bench) and the planted layout fault (tests/faults) |
+| tests/ | the BIST self-check, the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table (design_review.rst), design failures, the crossings, the layout notes (layout.md) and the layout's picture, made by `make picture` |

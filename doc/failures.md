@@ -12,7 +12,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The generator did not start at slow_hot and slow_cold (ss, 1.08 V). At slow_hot with code 4 the phases settled together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stayed on, and at slow_cold Vtn + |Vtp| (0.99 V) left the directly cross-coupled pairs in weak inversion at their DC point. Two fixes on that core were tried by hand and not kept: a NOR tripping near 0.5 V with a 32 um NMOS pair, which held the tail off while the tank ran, and a fast NOR with its own filter. The core was then rebuilt: the NMOS pair's gates are coupled through cap_cmim and biased from a replica on IPAIR, the NOR is gone, and a differential swing detector keeps the M1 tail off at the DC point. The start-up bench gives a margin of 2.87, 2.08, 2.93 and 4.59 at tt, slow_hot, slow_cold and fast_cold.
 - With the landed core, the 600 MHz setting swung only 62% of VDD at tt and 125 C (half the peak-to-peak of PC - PC_B over the last 5 ns of the drift record), below the 70% that the swing row asks for. The tuning bench reads the swing at the corner's own temperature only, so it did not show. With the rebuilt core the drift bench's 125 C records run above 70% and give a frequency at tt, slow_hot and fast_cold (whole run on the extracted core).
 - The range switch's terminal divider was 21 kohm a leg, not the 200 kohm intended, because rppd is 260 ohm a square. It drew 29 uA and was not gated by EN. It is now rhigh at 200 kohm a leg with an NMOS footer on EN.
-- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V (make range-step at tt), the junction forward bias that the mid-rail bias was meant to avoid. This was seen on the landed core and has not been rerun on the rebuilt one, whose terminals are held at VSS in the low range as before, so it is still open.
+- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V, the junction forward bias that the mid-rail bias was meant to avoid. The rerun on the rebuilt core (`make range-step` at tt, schematic core, 1,452 CPU seconds) gave the same: 1,500 ns to 0.593 V and -0.503 V at the lowest, while the frequency settled within 50 ns of each step in both directions (566.9 MHz low, 604.9 MHz high) and the terminals reached VSS within 50 ns in the low range. The terminals are also at VSS while EN is low, so every enable in the high range passes through the same 1.5 us. It is still open: a faster lift needs a lower divider resistance, which costs static current, or a switched precharge of the terminals to mid-rail.
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
 
 - With a 20 uA pair bias the start-up margin at slow_hot was 1.70 (start-up bench), because the coil's resistance there is 38% above its 27 C value. The pair bias is now 30 uA, which gives 2.08.
@@ -48,3 +48,6 @@ The cause common to all three is that M1's drains sit on the rail-to-rail phases
 - The load check never printed p_vddd_uw and p_vcc_uw, because v(vddd) and v(vcc) were not saved and the power expressions failed.
 - ngspice 45 dropped the unquoted `$PDK_ROOT` kit lines of cells.inc (one such line alone was read, several were not), so the kit paths are quoted.
 - Every `meas` prints its result, and signoff takes each printed value as a figure, so the system bench's summary line was cut after its intermediate measures. Intermediate measures are now redirected to measures.log in the run folder. A failed measure still prints its failure in the log.
+- On the extracted core the tuning run at fast_cold took 1,405 s of shared-core wall time here and passed signoff's 30-minute limit in CI, so every tuning row at fast_cold had no value. Magic writes each finger as its own device, 433 transistors in the core against 64 in the schematic. The benches now simulate the extracted netlist with parallel fingers merged (doc/layout.md, "The netlist that signoff/pcg.toml simulates"), and the same run took about 600 s with two runs at a time.
+- At slow_cold one drift record, 1.32 V at -40 C, found no operating point on Magic's netlist ('timestep too small' at node iref after gmin and source stepping). The cause was not found. On the merged netlist the same deck converges and gives 1.71% over temperature and 1.95% over the supply (`signoff sim signoff/pcg.toml drift --corner slow_cold`).
+- The system bench released its checker 60 ns after EN, and the swing settled after 62 ns at tt and 66 ns at slow_hot. The release is now 75 ns after EN and the record 15 ns longer, with the same 88 ns between release and reading.

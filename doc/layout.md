@@ -48,6 +48,19 @@ The core bench simulates pcg_top with the extracted core and drops the pcg_core_
 
 The run times on this machine were 0.5 s for `make layout` and 1.4 s for `signoff extract signoff/pcg_core.toml pcg_core`. In `signoff run signoff/pcg_core.toml -j 2`, DRC took 9 s, LVS 4 s, the extraction 4 s and the fault 2 s. The core bench ran its four corners two at a time in 713 s, 292 to 380 s a corner, and the whole run used 1,351 CPU seconds.
 
+## The netlist that signoff/pcg.toml simulates
+
+Magic writes each finger of a drawn transistor as its own device, so the extracted core holds 433 transistors against the schematic's 64, and each step of a transient evaluates all of them. `make extract` runs `signoff extract signoff/pcg_core.toml pcg_core` and then tools/merge_fingers.py, which writes build/extracted/pcg_core_merged.spice. Fingers with one model, gate, bulk, w and l between the same two nets become one device with m equal to their count, and the drain and source areas and perimeters are summed on each net and shared out over the m copies. The 21 dummies with all four terminals on one net are left out. Capacitors and resistors pass through unchanged, so the merged netlist keeps every capacitance of Magic's. The `extracted` key of pcg_core in signoff/pcg.toml and crossings/pcg_crossings.toml names this file, and signoff checks it against the schematic in each run. signoff/pcg_core.toml still simulates Magic's netlist, so its DRC, LVS and planted fault judge the drawn layout itself.
+
+| figure | Magic's netlist | merged netlist | run |
+|---|---|---|---|
+| transistors in pcg_core | 433 | 58 | header of build/extracted/pcg_core_merged.spice |
+| CPU time of a phase run at tt, sample 1, run alone | 153.8 s | 39.7 s | ngspice by hand on the decks that signoff wrote |
+| tuning at tt: band edges (MHz), swing (%), start-up (ns) | 561.92, 588.87, 528.34, 554.33; 90.961; 32 | 561.92, 588.87, 528.34, 554.33; 90.961; 32 | Magic's: the last whole `signoff run signoff/pcg.toml` before the merge; merged: `signoff sim signoff/pcg.toml tuning --corner tt,fast_cold` |
+| tuning at fast_cold, same figures | 578.96, 632.41, 545.95, 596.30; 90.589; 14 | 578.96, 632.41, 545.95, 596.30; 90.591; 14 | same runs |
+
+Without mismatch the two netlists give the same figures to at least four digits. With mismatch they draw different samples, because a merged device takes one draw for its m fingers: the kit scales its threshold and mobility spread with 1/sqrt(m), as for separate fingers, but gives all m fingers one w and l spread, which separate fingers would average. The phase at tt, sample 1, was 180.04 deg on Magic's netlist and 179.54 deg on the merged one.
+
 ## Updating after a change of the circuit
 
 1. Change cir/ and run `make layout`. A new w, l or ng needs nothing more, as long as a pair keeps an even ng (the PMOS loads a multiple of 4), MT1 keeps an ng divisible by 16 and MT2 one divisible by 8, and no row grows into the resistors beside it (the script reports the wires that meet).
