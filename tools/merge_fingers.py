@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into one device each, for simulation.
-
-usage: merge_fingers.py EXTRACTED.spice MERGED.spice
-
-Magic writes each finger of a drawn transistor as its own device, so the extracted pcg_core has
-about seven times the transistors of its schematic, and each transient step evaluates every one.
-Fingers with the same model, gate, bulk, w and l between the same two nets are one device with
-m equal to their count. The drain and source areas and perimeters are summed on each of the two
-nets and shared out again over the m copies, so each net keeps its junction area. A dummy with all
-four terminals on one net carries no current and loads no other net, so it is left out. Capacitors
-and resistors pass through unchanged, as do all other lines.
-
-The kit's mismatch scales the threshold and mobility spreads with 1/sqrt(m), as for separate
-fingers, but applies one w and l spread to all m copies, where separate fingers would average
-theirs; the merged device is the more pessimistic of the two.
-"""
 import re
 import sys
 
@@ -31,6 +15,8 @@ def value(text):
 
 
 def merge(lines):
+    # Fingers between the same two nets with one gate, bulk, w and l become one device with m copies.
+    # Drain and source areas are summed on each net and shared out again, so each net keeps its junction.
     groups = {}
     order = []
     out_head = []
@@ -84,7 +70,7 @@ def merge(lines):
 
 def main():
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__.strip().splitlines()[2])
+        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
     with open(sys.argv[1]) as handle:
         lines = [line.rstrip("\n") for line in handle]
     if any(line.startswith("+") for line in lines):
