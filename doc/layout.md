@@ -50,7 +50,7 @@ The run times on this machine were 0.5 s for `make layout` and 1.4 s for `signof
 
 ## The netlist that signoff/pcg.toml simulates
 
-Magic writes each finger of a drawn transistor as its own device, so the extracted core holds 433 transistors against the schematic's 64, and each step of a transient evaluates all of them. `make extract` runs `signoff extract signoff/pcg_core.toml pcg_core` and then tools/merge_fingers.py, which writes build/extracted/pcg_core_merged.spice. Fingers with one model, gate, bulk, w and l between the same two nets become one device with m equal to their count, and the drain and source areas and perimeters are summed on each net and shared out over the m copies. The 21 dummies with all four terminals on one net are left out. Capacitors and resistors pass through unchanged, so the merged netlist keeps every capacitance of Magic's. The `extracted` key of pcg_core in signoff/pcg.toml and crossings/pcg_crossings.toml names this file, and signoff checks it against the schematic in each run. signoff/pcg_core.toml still simulates Magic's netlist, so its DRC, LVS and planted fault judge the drawn layout itself.
+Magic writes each finger of a drawn transistor as its own device, so the extracted core holds 433 transistors against the schematic's 64, and each step of a transient evaluates all of them. `make extract` runs `signoff extract signoff/pcg_core.toml pcg_core` and then tools/merge_fingers.py, which writes build/extracted/pcg_core_merged.spice. Fingers with one model, gate, bulk, w and l between the same two nets become one device with m equal to their count, and the drain and source areas and perimeters are summed on each net and shared out over the m copies. The 21 dummies with all four terminals on one net are left out. The m is the kit device's own parameter, which its subcircuit passes to the model as mult, so ngspice does not drop it as it can an m on a subcircuit of the project's. Capacitors and resistors pass through unchanged, so the merged netlist keeps every capacitance of Magic's. The `extracted` key of pcg_core in signoff/pcg.toml and crossings/pcg_crossings.toml names this file, and signoff checks it against the schematic in each run. signoff/pcg_core.toml still simulates Magic's netlist, so its DRC, LVS and planted fault judge the drawn layout itself.
 
 | figure | Magic's netlist | merged netlist | run |
 |---|---|---|---|
