@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl test system signoff layout extract picture range-step crossings clean
+.PHONY: all rtl test system signoff layout extract picture plots range-step crossings clean
 
 all: rtl layout extract
 
@@ -51,6 +51,11 @@ range-step:
 crossings: rtl layout extract
 	signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings/corners
 	signoff sim crossings/pcg_crossings.toml startup --corner slow_cold --samples 10 -j $(JOBS) --out $(BUILD)/crossings/samples
+
+# The datasheet's waveforms, power against code and their pictures, at tt on the extracted core
+plots: rtl layout extract
+	signoff sim plots/pcg_plots.toml waveforms power_code --corner tt -j $(JOBS) --out $(BUILD)/plots
+	python3 plots/draw.py $(BUILD)/plots/spec doc
 
 clean:
 	rm -rf $(BUILD)

@@ -101,7 +101,7 @@ make system     # the system bench at tt: frequency, swing, power and bit errors
 make test       # the BIST self-check in Icarus and the bench cases in tests/cases
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. Two targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (about 24 CPU minutes) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Three more targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
@@ -115,6 +115,7 @@ The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds an
 | layout/ | the layout script of pcg_core and the script that draws its picture |
 | bench/ | the ngspice decks that signoff runs with their shared fixture (fixture.inc, data.inc, latches.inc, setting.inc), range_step.sp, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
 | crossings/ | the crossing corners, outside CI |
+| plots/ | the configuration and the script that make the datasheet's pictures, outside CI |
 | tools/ | ngrun, which runs a deck by hand at tt; merge_fingers.py, which merges the parallel fingers of the extracted core for simulation (`make extract`); phase_wiring.py, which sums the wiring capacitance of PC and PC_B |
 | rtl/ | pcg_bist in SystemVerilog |
 | tests/ | the BIST self-check, the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |

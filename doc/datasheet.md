@@ -1,0 +1,104 @@
+# pcg power-clock generator
+
+pcg generates the complementary power clocks PC and PC_B of Subthreshold Boost Logic (SBL) near 600 MHz. It is hard IP on IHP SG13G2 for supplies of 1.08 to 1.32 V and junction temperatures of -40 to 125 C. A 2N2P core rings an off-chip 30 nH coil, and a gyrator-C active inductor in parallel with the coil tunes the frequency upward. A 4-bit current DAC sets the gyrator's bias, and the RANGE pin switches a cap_cmim pair across the tank for a second, lower band. Each phase is built to drive a 5 pF SBL load. The energy of the load is recovered by the tank, so the supply only replaces the tank's losses.
+
+```
+  IREF, CODE[3:0] -> pcg_dac --IBIAS, IPAIR, IGYR--+
+                                                   v
+  EN ---------> +------------------- pcg_core ------------------------+
+  RANGE ------> | pcg_pair   pcg_gyrator   pcg_detect   pcg_range     |
+                +------------ PC -------------------- PC_B -----------+
+                               |                        |
+                pcg_coil: 30 nH, 11 ohm (off chip)
+                               |                        |
+                SBL load, 5 pF a phase, with its clock buffers (CLK, CLK_B)
+```
+
+The figures below come from one whole `signoff run signoff/pcg.toml`, the run that the README's results table gives, with pcg_core extracted from its drawn layout (capacitance only) and the coil, the DAC, the SBL load and the undrawn wiring as schematic. Each names its bench in signoff/pcg.toml. Unless a row says otherwise, the corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 125 C, wcs passives), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_cold (ff, 1.32 V, -40 C, bcs passives).
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | generator |
+| VDDD | supply | equal to VDD | clock buffers and the load's CMOS parts |
+| VCC | supply | VDD/3 | SBL logic stages of the load |
+| VSS | ground | 0 V | one substrate ground |
+| EN | in | CMOS | 1 runs the generator, 0 holds PC and PC_B at VSS |
+| RANGE | in | CMOS | 1 selects the low range |
+| CODE3 to CODE0 | in | CMOS | gyrator bias, binary, CODE3 the most significant bit |
+| IREF | in | 20 uA at 27 C, PTAT | reference current sunk into an NMOS diode |
+| PC, PC_B | inout | 0 to VDD | power clocks and coil terminals |
+| DIN_A, DIN_B | in | CMOS | data into the load's two SBL chains |
+| DOUT_A, DOUT_B | out | CMOS | the chains' flip-flop outputs |
+| CLK, CLK_B | out | CMOS | PC and PC_B squared, for the logic |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, VDDD | 1.08 | 1.2 | 1.32 | V |
+| VCC | | VDD/3 | | V |
+| temperature | -40 | 27 | 125 | C |
+| IREF, proportional to absolute temperature | 15.5 | 20 | 26.5 | uA |
+| coil | | 30 nH, 11 ohm at 27 C (Q of 10 at 600 MHz), +0.39%/K | | |
+| load on each phase | | 5 | | pF |
+
+IREF is PTAT because the pairs' start-up conductance then varies little with temperature.
+
+## Electrical characteristics
+
+The 600 MHz setting is RANGE=0 at code 12.
+
+| parameter | condition | min | typ (tt) | max | unit | bench |
+|---|---|---|---|---|---|---|
+| frequency | 600 MHz setting | 532.3 (slow_cold) | 588.0 | 629.5 (fast_cold) | MHz | system |
+| high range | RANGE=0, codes 0 to 15 | 531.4 | 561.9 to 588.9 | 632.4 | MHz | tuning |
+| low range | RANGE=1, codes 0 to 15 | 499.5 | 528.3 to 554.3 | 596.3 | MHz | tuning |
+| swing of each phase over VDD | codes 0 and 15, both ranges | 78.2 (slow_hot) | 91.0 | 98.4 | % | tuning |
+| phase of PC_B against PC | 600 MHz setting, 10 mismatch samples | 179.0 | 179.5 to 180.0 | 180.8 | deg | phase |
+| start-up, EN to 90% of the final swing | codes 0 and 15, both ranges | 14 | 32 | 66 | ns | tuning |
+| restart after EN low for 50 ns | 600 MHz setting | 14 | 20 | 38 | ns | tuning |
+| frequency shift, -40 to 125 C | 600 MHz setting, from 27 C | 1.63 | 1.63 | 1.98 | % | drift |
+| frequency shift, 1.08 to 1.32 V | 600 MHz setting, from 1.2 V | 1.85 | 2.17 | 2.17 | % | drift |
+| total supply power | 600 MHz setting, load on a fixed pattern | 1.64 (slow_cold) | 4.57 | 8.13 (fast_cold) | mW | system |
+| generator power | same | 1.57 | 4.48 | 7.99 | mW | system |
+| VDD current, disabled | 40 to 50 ns after EN falls | 0.04 | 0.08 | 0.31 | uA | tuning |
+| start-up margin | pairs' conductance over the rest of the tank's loss, 32 settings | 2.10 (slow_hot) | 3.33 | 4.93 | | startup |
+| bit errors of the SBL load | 64 bits, 600 MHz setting | 0 | 0 | 0 | | system |
+
+Power is specified at tt only. At fast_cold the 600 MHz setting runs at 629.5 MHz and 1.32 V, so it draws 8.13 mW.
+
+![Settled phases](pcg_phases.png)
+
+## Tuning
+
+The gyrator's reach compresses with code. At tt the high range moves from 561.7 MHz at code 0 to 587.3 MHz at code 15, and more than half of that span lies in codes 0 to 3, while the total power rises from 3.28 to 4.51 mW. The low range follows 33 to 35 MHz lower. These points come from `make plots` (bench/power_code.sp at tt, extracted core, each setting read over 20 cycles from 90 ns after EN), whose records are shorter than the tuning bench's, so code 15 reads 1.6 MHz lower there.
+
+![Frequency and power against code](pcg_power_code.png)
+
+## Enable and range changes
+
+With EN low a PMOS header opens the PMOS pair, every bias of the DAC and the core is pulled low, and NMOS clamps hold both phases at VSS, so the load is unpowered and the coil carries no current. When EN rises PC is released two gate delays before PC_B, so every start has the same sign. The swing reaches 90% of its final value within 66 ns at every corner, and the phases settle within 5% of their final swing within 72 ns.
+
+![Start-up from EN](pcg_startup.png)
+
+A RANGE change on the running generator settles its frequency within 50 ns in both directions (`make range-step`, schematic core, tt). After RANGE falls, or after EN rises in the high range, the off switch's terminals need about 1.5 us to rise from VSS to mid-rail through the bias divider, and their coupled swing reaches -0.50 V meanwhile.
+
+## Not claimed
+
+- Amplitude and phase noise, because ngspice's transient is noiseless and no periodic noise analysis was run.
+- The tuning range of the specification. The high range reaches 640 MHz at no corner and the ranges overlap only at fast_cold, so 560 to 640 MHz is not covered at tt, slow_hot and slow_cold.
+- The stretch target of 3.0 mW for the generator, which measures 4.48 mW at tt.
+- Any figure of the Verilog-A model, which is not built yet.
+
+## Open rows
+
+signoff/pending lists every row still missed, with its best figure. In short:
+
+| row | best figure | cause |
+|---|---|---|
+| highest frequency of the high range, at least 640 MHz | 632.4 MHz at fast_cold, 533.6 MHz at slow_cold | the gyrator's M1 tail is pinned near the phase trough |
+| overlap of the ranges, at least 10 MHz | 17.3 MHz at fast_cold, -29.7 MHz at slow_cold | follows the high range |
+| gyrator's common-mode conductance, at least 0 | -818 uS at slow_cold | a common-mode rise lowers M1's current |
+| gyrator probe against the tank, within 10% | 15.1% at fast_cold | the probe is the schematic gyrator, the tank's core is extracted |
