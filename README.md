@@ -101,7 +101,7 @@ make system     # the system bench at tt: frequency, swing, power and bit errors
 make test       # the BIST self-check in Icarus and the bench cases in tests/cases
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (about 24 CPU minutes) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Three more targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (about 24 CPU minutes) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Two more targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
