@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl test system signoff layout extract picture range-step crossings clean
+.PHONY: all rtl test system logic flow signoff layout extract picture range-step crossings clean
 
 all: rtl layout extract
 
@@ -22,6 +22,12 @@ test: rtl
 
 system: rtl layout extract
 	signoff sim signoff/pcg.toml system --corner $(CORNER)
+
+logic:
+	signoff sim signoff/pcg.toml logic --corner tt
+
+flow:
+	signoff sim signoff/pcg.toml flow --corner tt
 
 signoff: rtl layout extract
 	signoff run signoff/pcg.toml

@@ -1,0 +1,54 @@
+source /opt/signoff/sdc.tcl
+
+set clk_period 1.40
+set budget [expr {0.2 * $clk_period}]
+set drive 0.10
+
+# CLOCK
+create_clock -name clk -period $clk_period [get_ports {in[0]}]
+set_clock_uncertainty -setup 0.05 [get_clocks clk]
+set_clock_uncertainty -hold 0.02 [get_clocks clk]
+
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+set_load 0.010 [all_outputs]
+
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+set outside [at_mean_arrival clk]
+
+# CHAIN OUTPUTS
+# The sense-amplifier flip-flop of chain A fires as PC_B rises, which is CLK falling, and chain B's as CLK rises.
+set_input_delay {*}$outside -clock_fall -max $budget [get_ports {in[1]}]
+set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports {in[1]}]
+set_input_delay {*}$outside -max $budget [get_ports {in[2]}]
+set_input_delay {*}$outside -min 0.0 [get_ports {in[2]}]
+
+# PATTERN OUTPUTS
+# DIN_A and DIN_B must be settled when the conversion buffer's phase rises, half a period after their launch.
+# Outside the block they pass one buffer, so the budget is that buffer's delay at the slow corner.
+set_output_delay {*}$outside -clock_fall -max $drive [get_ports {out[0]}]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {out[0]}]
+set_output_delay {*}$outside -max $drive [get_ports {out[1]}]
+set_output_delay {*}$outside -min 0.0 [get_ports {out[1]}]
+
+# COUNTS
+# Each count is timed on the edge that launches it.
+set good_a {}
+set good_b {}
+for {set bit 0} {$bit < 6} {incr bit} {
+  lappend good_a "out\[[expr {$bit + 2}]\]"
+  lappend good_b "out\[[expr {$bit + 8}]\]"
+}
+set_output_delay {*}$outside -max $budget [get_ports $good_a]
+set_output_delay {*}$outside -min 0.0 [get_ports $good_a]
+set_output_delay {*}$outside -clock_fall -max $budget [get_ports $good_b]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports $good_b]
+
+# RESET
+# The bench releases the reset at a time of its own, with no relation to CLK. Its tree is bounded to
+# half a period so that every register leaves reset within one phase, and it has no hold check.
+set_max_delay [expr {$clk_period / 2}] -ignore_clock_latency -from [get_ports {in[3]}]
+set_false_path -hold -from [get_ports {in[3]}]
