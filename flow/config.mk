@@ -24,6 +24,9 @@ export PLACE_DENSITY = 0.60
 # Liberty's fanout limit of 8 binds the tree as well.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Strong clock buffers keep the tree short, and with it the gap between the rising edge at chain A's
+# registers and the inverted edge at chain B's, which the half-period port paths see.
+export CTS_BUF_LIST = sg13g2_buf_8
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 
@@ -37,5 +40,5 @@ export TNS_END_PERCENT = 100
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# Decap cells are left out of the fill because they are not clean after detailed routing.
+# The fill step runs after detailed routing, where decap cells are not clean, so it places fill cells only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

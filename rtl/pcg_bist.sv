@@ -13,60 +13,95 @@ module pcg_bist #(
   logic clk, dout_a, dout_b, rst_n;
   assign {rst_n, dout_b, dout_a, clk} = in;
 
+  // DIN_A and DIN_B have registers of their own, reset to 0. The top bit of each PRBS register resets to 1,
+  // which the kit's flip-flops store inverted, and the inverter after it would lie on DIN's half-period path.
   logic din_a, din_b;
   logic [5:0] good_a, good_b;
   assign out = {good_b, good_a, din_b, din_a};
+
+  // DOUT changes half a period before its sample edge, so it is only registered there. It is compared one
+  // edge later and counted another edge later, and each count settles two edges after its last compare.
 
   // CHAIN A, CLK RISING
   logic [6:0] prbs_a;
   logic [LATENCY_A-2:0] sent_a;  // bits launched two or more edges ago
   logic [5:0] fill_a, done_a;
+  logic filled_a;              // the first LATENCY_A edges have passed
+  logic sample_a, expected_a;  // DOUT_A and its bit, taken at the sample edge
+  logic compare_a, hit_a;      // that sample is a compare, and it matched
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       prbs_a <= 7'h7f;
       sent_a <= '0;
       fill_a <= '0;
+      filled_a <= 1'b0;
       done_a <= '0;
+      din_a <= 1'b0;
+      sample_a <= 1'b0;
+      expected_a <= 1'b0;
+      compare_a <= 1'b0;
+      hit_a <= 1'b0;
       good_a <= '0;
     end else begin
       prbs_a <= {prbs_a[5:0], prbs_a[6] ^ prbs_a[5]};
       sent_a <= {sent_a[LATENCY_A-3:0], prbs_a[6]};
-      if (fill_a < 6'(LATENCY_A)) begin
+      din_a <= prbs_a[5];
+      compare_a <= 1'b0;
+      if (!filled_a) begin
         fill_a <= fill_a + 6'd1;
+        filled_a <= fill_a == 6'(LATENCY_A - 1);
       end else if (done_a < 6'(COMPARES)) begin
         done_a <= done_a + 6'd1;
-        if (dout_a == sent_a[LATENCY_A-2]) good_a <= good_a + 6'd1;
+        compare_a <= 1'b1;
       end
+
+      sample_a <= dout_a;
+      expected_a <= sent_a[LATENCY_A-2];
+      hit_a <= compare_a && sample_a == expected_a;
+      if (hit_a) good_a <= good_a + 6'd1;
     end
   end
-
-  assign din_a = prbs_a[6];
 
   // CHAIN B, CLK FALLING
   logic [6:0] prbs_b;
   logic [LATENCY_B-2:0] sent_b;  // bits launched two or more edges ago
   logic [5:0] fill_b, done_b;
+  logic filled_b;              // the first LATENCY_B edges have passed
+  logic sample_b, expected_b;  // DOUT_B and its bit, taken at the sample edge
+  logic compare_b, hit_b;      // that sample is a compare, and it matched
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       prbs_b <= 7'h55;
       sent_b <= '0;
       fill_b <= '0;
+      filled_b <= 1'b0;
       done_b <= '0;
+      din_b <= 1'b0;
+      sample_b <= 1'b0;
+      expected_b <= 1'b0;
+      compare_b <= 1'b0;
+      hit_b <= 1'b0;
       good_b <= '0;
     end else begin
       prbs_b <= {prbs_b[5:0], prbs_b[6] ^ prbs_b[5]};
       sent_b <= {sent_b[LATENCY_B-3:0], prbs_b[6]};
-      if (fill_b < 6'(LATENCY_B)) begin
+      din_b <= prbs_b[5];
+      compare_b <= 1'b0;
+      if (!filled_b) begin
         fill_b <= fill_b + 6'd1;
+        filled_b <= fill_b == 6'(LATENCY_B - 1);
       end else if (done_b < 6'(COMPARES)) begin
         done_b <= done_b + 6'd1;
-        if (dout_b == sent_b[LATENCY_B-2]) good_b <= good_b + 6'd1;
+        compare_b <= 1'b1;
       end
+
+      sample_b <= dout_b;
+      expected_b <= sent_b[LATENCY_B-2];
+      hit_b <= compare_b && sample_b == expected_b;
+      if (hit_b) good_b <= good_b + 6'd1;
     end
   end
-
-  assign din_b = prbs_b[6];
 
 endmodule
