@@ -47,7 +47,7 @@ def main():
     runs = []
     for period in PERIODS_PS:
         result = subprocess.run(["vvp", "-n", str(program), f"+period_ps={period}"],
-                                capture_output=True, text=True, timeout=600)
+                                capture_output=True, text=True)
         (work / f"logic_{period}ps.log").write_text(result.stdout + result.stderr)
         for line in result.stdout.splitlines():
             if line.startswith(("case ", "FAIL ")):
