@@ -60,6 +60,8 @@ Every figure below comes from one whole `.ci/run` on a clean clone with an empty
 | large-signal x at codes 0 and 15 (probe gyrator) | 0.059, 0.190 | 0.070, 0.114 | 0.027, 0.041 | 0.041, 0.277 | gyrator |
 | least differential, common-mode conductance of the gyrator (uS) | 216, -4181 | 115, -1968 | 29, -818 | 261, -6110 | gyrator |
 
+The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 274 cells on 5,686 um², a worst setup slack of 0.044 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.240 ns (slow) and 0.091 ns (fast), and no routing violation (`signoff sim signoff/pcg.toml flow --corner tt`).
+
 The drawn core passes DRC and LVS and swings 93.1%, 82.9%, 100.6% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
 
 What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
@@ -87,18 +89,22 @@ Every ngspice run uses one thread. The last whole `.ci/run` on a clean clone too
 | system | 175 ns with the BIST in Icarus | 4 | 520 s |
 | gyrator | AC sweeps and two records of 140 ns | 4 | 751 s |
 | startup | operating point and AC at 32 settings | 4 | 295 s |
+| logic | three Icarus runs, no corner | 1 | about 1 s |
+| flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 66 s user, 7 s system |
 
 The planted fault's start-up runs took 82 s, and the core's own configuration 454 s, most of it the core bench on Magic's netlist. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
 ## Running
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (read_slang built in) and KLayout, python3, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine:
 
 ```
 make system     # the system bench at tt: frequency, swing, power and bit errors
-make test       # the BIST self-check in Icarus and the bench cases in tests/cases
+make test       # the BIST self-check in Icarus, the figure readers' tests and the bench cases in tests/cases
+make logic      # the logic testbench and reset test (about 1 s)
+make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 70 CPU seconds)
 ```
 
 `make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (about 24 CPU minutes) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Two more targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
@@ -118,6 +124,7 @@ The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds an
 | plots/ | the configuration and the script that make the datasheet's pictures, outside CI |
 | tools/ | ngrun, which runs a deck by hand at tt; merge_fingers.py, which merges the parallel fingers of the extracted core for simulation (`make extract`); phase_wiring.py, which sums the wiring capacitance of PC and PC_B |
 | rtl/ | pcg_bist in SystemVerilog |
-| tests/ | the BIST self-check, the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |
+| flow/ | the OpenROAD flow script of pcg_bist, its configuration, constraints and the reader of its reports |
+| tests/ | the BIST self-check, the tests of the figure readers (tests/figures), the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, chain B's good-bit counter left out of the reset, which it must catch in logic_reset, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table (design_review.rst), design failures, the crossings, the layout notes (layout.md) and the layout's picture, made by `make picture` |
