@@ -23,7 +23,7 @@ The plan was reviewed before any design work, and every finding was serious enou
      - A dead clock read as no errors, and a stuck chain fails only about half of the bits.
      - serious
      - The checker counts correct compares and has an asynchronous reset from the bench.
-     - tests/cases/en_low.sed (must give 64) and tests/cases/stuck_din_b.sed (must give more than 0), run by ``make test``.
+     - tests/cases/en_low.sed (must give 64) and tests/cases/stuck_din_b.sed (must give more than 0), run by ``make test``, and the logic testbench's dead-clock and stuck-chain cases (row logic_bench).
      - built
    * - R3
      - Both chains were launched and captured on CLK, so one chain could be a cycle off.

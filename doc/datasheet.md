@@ -85,6 +85,10 @@ With EN low a PMOS header opens the PMOS pair, every bias of the DAC and the cor
 
 A RANGE change on the running generator settles its frequency within 50 ns in both directions (`make range-step`, schematic core, tt). After RANGE falls, or after EN rises in the high range, the off switch's terminals need about 1.5 us to rise from VSS to mid-rail through the bias divider, and their coupled swing reaches -0.50 V meanwhile.
 
+## BIST
+
+pcg_bist sends PRBS7 through both SBL chains of the load, chain A launched on CLK rising and chain B on CLK falling, and counts 32 correct compares in each. A dead clock leaves both counts at 0, and a stuck chain gives about half. Its reset is asynchronous and has no synchroniser, so the reset must be released with CLK stopped or well away from a clock edge. Through the stock OpenROAD flow at a 1.40 ns clock it has 274 cells on 5,686 um², with a worst setup slack of 0.044 ns and a worst hold slack of 0.091 ns over the slow and fast corners (doc/logic.md).
+
 ## Not claimed
 
 - Amplitude and phase noise, because ngspice's transient is noiseless and no periodic noise analysis was run.
