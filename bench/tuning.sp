@@ -49,7 +49,7 @@ while k lt 4
   alterparam code2=$&bit_now
   alterparam code3=$&bit_now
   reset
-  tran 20p 310n 0 20p
+  tran 20p 230n 0 20p
   let vdiff = v(pc) - v(pc_b)
   let vcommon = (v(pc) + v(pc_b))/2
   if k eq 0
@@ -59,13 +59,13 @@ while k lt 4
 
   * FREQUENCY AND FINAL SWING
   let span_now = 0
-  meas tran span_now trig vdiff val=0 rise=1 td=280n targ vdiff val=0 rise=11 td=280n >> measures.log
-  meas tran pp_a pp v(pc) from=280n to=310n >> measures.log
-  meas tran pp_b pp v(pc_b) from=280n to=310n >> measures.log
-  meas tran pp_early pp v(pc) from=250n to=280n >> measures.log
-  meas tran pp_diff pp vdiff from=280n to=310n >> measures.log
-  meas tran pp_common pp vcommon from=280n to=310n >> measures.log
-  meas tran supply_now avg v(vdd) from=280n to=310n >> measures.log
+  meas tran span_now trig vdiff val=0 rise=1 td=200n targ vdiff val=0 rise=11 td=200n >> measures.log
+  meas tran pp_a pp v(pc) from=200n to=230n >> measures.log
+  meas tran pp_b pp v(pc_b) from=200n to=230n >> measures.log
+  meas tran pp_early pp v(pc) from=170n to=200n >> measures.log
+  meas tran pp_diff pp vdiff from=200n to=230n >> measures.log
+  meas tran pp_common pp vcommon from=200n to=230n >> measures.log
+  meas tran supply_now avg v(vdd) from=200n to=230n >> measures.log
   let span[k] = span_now
   let swing_a[k] = pp_a
   let swing_b[k] = pp_b
@@ -80,11 +80,11 @@ while k lt 4
 
   * START-UP
   * The last 2 ns window whose differential swing is below 90% of the final one ends the start-up.
-  meas tran final pp vdiff from=280n to=310n >> measures.log
+  meas tran final pp vdiff from=200n to=230n >> measures.log
   let level = 0.9*final
   let up[k] = enable_at
   let w = 0
-  while w lt 143
+  while w lt 105
     let from = enable_at + 2n*w
     let to = from + 2n
     meas tran window pp vdiff from=$&from to=$&to >> measures.log
@@ -163,7 +163,7 @@ if vecmin(span) gt 0
   print f_high_code0_mhz f_high_code15_mhz f_low_code0_mhz f_low_code15_mhz
   print low_min_mhz high_max_mhz overlap_mhz
 else
-  echo "the band edges and overlap_mhz are not printed: a record has no 20 rising crossings after 270 ns"
+  echo "the band edges and overlap_mhz are not printed: a record has no 11 rising crossings after 200 ns"
 end
 print idd_powerup_ua unsettled_records
 * A record whose swing has not settled gives no swing or start-up figure, so those rows fail.
