@@ -7,15 +7,21 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl test system signoff layout extract picture range-step crossings clean
+.PHONY: all rtl model test system signoff layout extract picture range-step crossings tuning-curve clean
 
-all: rtl layout extract
+all: rtl layout extract model
 
 rtl: $(BUILD)/rtl/pcg_bist.vvp
 
 $(BUILD)/rtl/pcg_bist.vvp: rtl/pcg_bist.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+model: $(BUILD)/model/pcg_gen.osdi
+
+$(BUILD)/model/pcg_gen.osdi: model/pcg_gen.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 test: rtl
 	bash tests/run
@@ -47,6 +53,11 @@ doc/pcg_core_layout.png: $(BUILD)/layout/pcg_core.gds layout/picture.py
 # OUTSIDE CI
 range-step:
 	cd bench && ../tools/ngrun range_step.sp
+
+# The model bench at tt at three temperatures, drawn with its transistor points.
+tuning-curve: rtl layout extract model
+	signoff sim signoff/pcg.toml model --corner tt --at temp=-40,27,125 -j 1 --out $(BUILD)/tuning_curve
+	python3 tools/tuning_curve.py $(BUILD)/tuning_curve doc/tuning_curve.png
 
 crossings: rtl layout extract
 	signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings/corners
