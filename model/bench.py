@@ -18,10 +18,13 @@ CODES = 16
 RANGES = (0, 1)
 
 # RECORD TIMING
-# Code 0 runs from EN to the end of its window, and every later code has one window. Each frequency is
-# read over the last MEASURE of its window, after the DAC and the swing have followed the step.
+# The codes run downwards from 15. Code 15 runs from EN to the end of its window, and every later code
+# has one window. Each frequency is read over the last MEASURE of its window, after the DAC and the swing
+# have followed the step. Starting at code 0 instead leaves the M1 tail's gate to charge from the DAC's
+# least current, which takes over 100 ns at slow_cold.
+SEQUENCE = list(range(15, -1, -1))
 ENABLE_AT = 10e-9
-FIRST_WINDOW = 74e-9
+FIRST_WINDOW = 124e-9
 WINDOW = 26e-9
 MEASURE = 14e-9
 EDGE = 50e-12
@@ -38,11 +41,11 @@ class BenchError(Exception):
 
 
 def window_end(code):
-    return FIRST_WINDOW + (code + 1)*WINDOW
+    return FIRST_WINDOW + (SEQUENCE.index(code) + 1)*WINDOW
 
 
 def record_stop():
-    return window_end(CODES - 1)
+    return FIRST_WINDOW + CODES*WINDOW
 
 
 def code_bits(code):
@@ -55,16 +58,16 @@ def pwl(points):
 
 
 def code_sources(vdd, starts):
-    """Code pin sources that hold code k from starts[k], with EDGE-long edges, through 100 ohm."""
+    """Code pin sources that step through SEQUENCE at the given starts, with EDGE-long edges, through 100 ohm."""
     lines = []
     for bit in range(4):
-        points = [(0.0, vdd*code_bits(0)[bit])]
-        for code in range(1, CODES):
-            before = vdd*code_bits(code - 1)[bit]
-            after = vdd*code_bits(code)[bit]
+        points = [(0.0, vdd*code_bits(SEQUENCE[0])[bit])]
+        for place in range(1, CODES):
+            before = vdd*code_bits(SEQUENCE[place - 1])[bit]
+            after = vdd*code_bits(SEQUENCE[place])[bit]
             if before != after:
-                points.append((starts[code], before))
-                points.append((starts[code] + EDGE, after))
+                points.append((starts[place], before))
+                points.append((starts[place] + EDGE, after))
         points.append((starts[-1] + 1e-6, points[-1][1]))
         lines.append(f"vcode{bit} code{bit}_source 0 {pwl(points)}")
         lines.append(f"rcode{bit} code{bit}_source code{bit} 100")
@@ -72,7 +75,7 @@ def code_sources(vdd, starts):
 
 
 def record_starts():
-    return [0.0] + [window_end(code - 1) for code in range(1, CODES)]
+    return [0.0] + [FIRST_WINDOW + place*WINDOW for place in range(1, CODES)]
 
 
 def spiceinit(folder, osdi):
@@ -477,7 +480,7 @@ def main():
     levels = []
     for r in RANGES:
         record = records[r]
-        late = record["time"] > window_end(0) - MEASURE
+        late = record["time"] > FIRST_WINDOW - MEASURE
         levels.append(float(np.mean((record["v(pc)"][late] + record["v(pc_b)"][late])/2)))
 
     # BLOCK RUNS
