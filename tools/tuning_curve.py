@@ -39,7 +39,7 @@ def main():
     axes.set_xticks(range(0, 16, 3))
     axes.grid(alpha=0.3)
     axes.set_title("pcg tuning curve at tt, model (lines) and transistors (circles)", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
+    axes.legend(fontsize=6, ncol=2, loc="best")
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 
