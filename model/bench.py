@@ -20,8 +20,8 @@ RANGES = (0, 1)
 # RECORD TIMING
 # The codes run downwards from 15. Code 15 runs from EN to the end of its window, and every later code
 # has one window. Each frequency is read over the last MEASURE of its window, after the DAC and the swing
-# have followed the step. Starting at code 0 instead leaves the M1 tail's gate to charge from the DAC's
-# least current, which takes over 100 ns at slow_cold.
+# have followed the step. A record that starts at code 0 leaves the M1 tail's gate to charge from the
+# DAC's least current, and at slow_cold it had not reached its bias by the end of the first window.
 SEQUENCE = list(range(15, -1, -1))
 ENABLE_AT = 10e-9
 FIRST_WINDOW = 124e-9
@@ -31,7 +31,7 @@ EDGE = 50e-12
 STEP = 20e-12
 
 # BLOCK RUNS
-# The recorded phases drive the blocks on a 40 ps grid, which keeps the fundamental within 0.2%.
+# The recorded phases drive the blocks on a 40 ps grid, about 40 points a period.
 DRIVE_STEP = 40e-12
 SENSE = 100
 
@@ -488,7 +488,6 @@ def main():
     all_freqs = [f for r in RANGES for f in measured[r]]
     centre = float(np.mean(all_freqs))
     # The gyrator and the core are driven in the high range alone, where the range capacitors are off.
-    # La at a given bias differs by well under 1% between the ranges.
     logs = run_all(folder, [("gyrator_0", gyrator_deck(settings, 0, drives[0])),
                             ("blocks_ac", ac_deck(settings, float(np.mean(levels)), centre))])
     y = admittances(logs[1])

@@ -29,12 +29,12 @@ La at each point is the large-signal value on the real phases, so it already hol
 
 The model bench is the command bench `model` of signoff/pcg.toml. model/bench.py runs it at one corner in the corner's own folder, through the header and netlist that signoff writes, and exits non-zero when a simulation or a measurement fails. model/measure.py holds its measurements, which tests/model checks. The steps are:
 
-1. Two transistor records of pcg_top with its load, one for each range. EN rises at 10 ns, code 15 is held until 150 ns, and then CODE0 to CODE3 step down through every code every 26 ns, through 100 ohm with 50 ps edges. Each code's frequency comes from the rising zero crossings of PC - PC_B over the last 14 ns of its window. The codes run downwards because the M1 tail's gate, charged from nothing by the DAC's least current, takes over 100 ns at slow_cold to reach its bias at code 0.
+1. Two transistor records of pcg_top with its load, one for each range. EN rises at 10 ns, code 15 is held until 150 ns, and then CODE0 to CODE3 step down through every code every 26 ns, through 100 ohm with 50 ps edges. Each code's frequency comes from the rising zero crossings of PC - PC_B over the last 14 ns of its window. The codes run downwards because a record that starts at code 0 had not reached the gyrator's bias by the end of its first window at slow_cold, where the DAC's least current charges the M1 tail's gate from nothing.
 2. A transient block run on the recorded high-range phases, fed through 1 ohm, with the same code steps. It holds two copies of the extracted pcg_core, each with its own pcg_dac. In one copy the DAC biases the gyrator through a 100 ohm sense resistor. In the other the gyrator's IBIAS is held at VSS through 10 kohm, so its tail carries no current. Over each code's window the fundamental of the differential current and voltage gives each copy's admittance Y. The gyrator is the difference, so La = -1/(w Im(Y_on - Y_off)) and ga = Re(Y_on - Y_off). The core's own differential capacitance is Im(Y_off)/w, averaged over the codes. The high range is used because the low range's records carry the range capacitors in both copies.
 3. An AC run at the mean level of the phases and the mean frequency, with the core at RANGE low and high (tail off), the load with its wiring, and the coil.
 4. Two model records with the same stimulus and the same measurement, and `freq_error_pct`, the largest of the 32 differences.
 
-The core's capacitance is taken from the block transient and not from the AC run, because the pairs carry about 0.09 pF (differential) more while they switch than at the DC point, which is 3% of the tank. The AC value of the load and wiring equals their value on the recorded phases.
+The core's capacitance is taken from the block transient and not from the AC run, because the pairs carry about 0.09 pF (differential) more while they switch than at the DC point, which is 3% of the tank. For the load and wiring, a hand run on the recorded phases at tt and code 15 gave the same capacitance as their AC run within 0.1%.
 
 The gyrator is driven with the recorded phases, not a sinusoid, because the phases spend part of each cycle clipped near the rails, and an ideal sinusoid centred on VDD/2 gives an x about 40% high at code 15. La is taken in the high range only, which halves the block runs. The low range runs about 6% lower in frequency, and the low range's errors in the results below show what that leaves.
 
@@ -42,7 +42,7 @@ The swing settles within a few nanoseconds of a code step, but the gyrator's bia
 
 ## Results
 
-Each row below is the output of `signoff sim signoff/pcg.toml model --corner CORNER` on the extracted core. The CPU time is the one that the bench prints for its ngspice runs, and the tt run shared the machine with other simulations.
+Each row below is the output of `signoff sim signoff/pcg.toml model --corner CORNER` on the extracted core. The CPU time is the one that the bench prints for its ngspice runs.
 
 | corner | freq_error_pct | worst setting | high range, codes 0 and 15 (MHz) | low range, codes 0 and 15 (MHz) | CPU time (s) |
 |---|---|---|---|---|---|
@@ -70,4 +70,4 @@ At slow_cold La barely changes with the code, because M1's tail is limited by tr
 
 tests/faults/dac_leg_weights.patch gives the DAC legs of CODE0 and CODE3 each other's widths, so CODE0 adds eight units of bias and CODE3 one. The transistors follow, while the model keeps its binary DAC, and the [[fault]] entry of signoff/pcg.toml expects the model row to fail.
 
-With the patch applied to a copy of the project, `signoff sim signoff/pcg.toml model --corner tt` there gives freq_error_pct = 2.055, which misses the row. The largest errors are at code 0 (2.04% high range, 2.05% low range) and code 8 (1.68%, 1.66%). The margin is small for two reasons. The bench's least-squares line through the scrambled biases absorbs part of the fault (12.9 uA and 4.54 uA a code without it, 32.5 uA and 1.93 uA with it). The shared record also jumps by up to seven units of bias between neighbouring codes, so neither the transistors nor the block run settle, and their contrast is smaller than between records held at each code. A fault that leaves the bias monotonic in the code, or a DAC line with the design's weights on a measured unit current, would be caught with a wider margin.
+With the patch applied to a copy of the project, `signoff sim signoff/pcg.toml model --corner tt` there gives freq_error_pct = 2.055, which misses the row. The largest errors are at code 0 (2.04% high range, 2.05% low range) and code 8 (1.68%, 1.66%). The margin is small for two reasons. The bench's least-squares line through the scrambled biases absorbs part of the fault (12.9 uA and 4.54 uA a code without it, 32.5 uA and 1.93 uA with it). The shared record also jumps by up to seven units of bias between neighbouring codes, so neither the transistors nor the block run settle, and their contrast is smaller than between records held at each code.
