@@ -64,7 +64,17 @@ At slow_cold La barely changes with the code, because M1's tail is limited by tr
 
 ## Tuning curve
 
-`make tuning-curve` (outside CI) runs the model bench at tt at -40, 27 and 125 C and draws doc/tuning_curve.png with tools/tuning_curve.py: the model over every code of both ranges as lines, and the transistors of the same bench as circles.
+`make tuning-curve` (outside CI) runs the model bench at tt at -40, 27 and 125 C and draws doc/tuning_curve.png with tools/tuning_curve.py: the model over every code of both ranges as lines, and the transistors of the same bench as circles. Each temperature has its own block runs, so the model's parameters are taken again there.
+
+![Tuning curve at tt](tuning_curve.png)
+
+| temperature | freq_error_pct | worst setting | CPU time (s) |
+|---|---|---|---|
+| -40 C | 0.112 | low range, code 0 | 604 |
+| 27 C | 0.259 | low range, code 0 | 696 |
+| 125 C | 0.513 | low range, code 0 | 759 |
+
+The 27 C run repeats the tt row above with the same figures. Its CPU time is higher because the machine was busier, so the CPU times of this note are good to about 15%.
 
 ## Planted fault
 
