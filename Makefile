@@ -7,9 +7,9 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl test system logic flow signoff layout extract picture plots range-step crossings clean
+.PHONY: all rtl model test system logic flow signoff layout extract picture plots range-step crossings tuning-curve clean
 
-all: rtl layout extract
+all: rtl layout extract model
 
 rtl: $(BUILD)/rtl/pcg_bist.vvp
 
@@ -17,19 +17,25 @@ $(BUILD)/rtl/pcg_bist.vvp: rtl/pcg_bist.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+model: $(BUILD)/model/pcg_gen.osdi
+
+$(BUILD)/model/pcg_gen.osdi: model/pcg_gen.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 test: rtl
 	bash tests/run
 
-system: rtl layout extract
+system: all
 	signoff sim signoff/pcg.toml system --corner $(CORNER)
 
-logic:
+logic: all
 	signoff sim signoff/pcg.toml logic --corner tt
 
-flow:
+flow: all
 	signoff sim signoff/pcg.toml flow --corner tt
 
-signoff: rtl layout extract
+signoff: all
 	signoff run signoff/pcg.toml
 
 layout: $(BUILD)/layout/pcg_core.gds
@@ -53,6 +59,11 @@ doc/pcg_core_layout.png: $(BUILD)/layout/pcg_core.gds layout/picture.py
 # OUTSIDE CI
 range-step:
 	cd bench && ../tools/ngrun range_step.sp
+
+# The model bench at tt at three temperatures, drawn with its transistor points.
+tuning-curve: rtl layout extract model
+	signoff sim signoff/pcg.toml model --corner tt --at temp=-40,27,125 -j 1 --out $(BUILD)/tuning_curve
+	python3 tools/tuning_curve.py $(BUILD)/tuning_curve doc/tuning_curve.png
 
 crossings: rtl layout extract
 	signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings/corners
