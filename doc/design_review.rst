@@ -47,8 +47,8 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The model counted compression twice.
      - serious
      - La comes from the fundamental current alone.
-     - Model bench.
-     - pending
+     - Model bench (row model at every corner), which takes La and its loss from the fundamental current on the recorded phases and adds no current limit to the model.
+     - built
    * - R7
      - Extracting the core cells as separate leaves dropped the routing between them.
      - serious

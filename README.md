@@ -34,7 +34,7 @@ The 600 MHz setting is RANGE=0 at code 12, and bench/setting.inc holds it. Code 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. The model is not built yet. Rows still missed are listed in signoff/pending, which CI prints.
+Every figure below comes from one whole `.ci/run` on a clean clone with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. Rows still missed are listed in signoff/pending, which CI prints.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|
@@ -42,12 +42,12 @@ Every figure below comes from one whole `.ci/run` on a clean clone with an empty
 | frequency at the 600 MHz setting (MHz) | 588.0 | 547.0 | 532.3 | 629.5 | system |
 | total supply power (mW) | 4.57 | 2.92 | 1.64 | 8.13 | system |
 | generator power (mW) | 4.48 | 2.85 | 1.57 | 7.99 | system |
-| setup margin at the conversion inputs A, B (ps) | 521, 651 | 397, 598 | 431, 513 | 562, 679 | system |
+| setup margin at the conversion inputs A, B (ps) | 520, 651 | 397, 597 | 428, 513 | 562, 679 | system |
 | EN to a settled swing, checker released at 75 ns (ns) | 62 | 66 | 62 | 48 | system |
-| high range, codes 0 and 15 (MHz) | 561.9, 588.9 | 540.2, 547.9 | 531.4, 533.6 | 579.0, 632.4 | tuning |
-| low range, codes 0 and 15 (MHz) | 528.3, 554.3 | 507.4, 515.2 | 499.5, 501.7 | 546.0, 596.3 | tuning |
-| overlap of the ranges (MHz) | -7.6 | -25.0 | -29.7 | 17.3 | tuning |
-| least swing of PC and PC_B over VDD (%) | 91.0 | 78.2 | 98.4 | 90.6 | tuning |
+| high range, codes 0 and 15 (MHz) | 561.9, 588.9 | 540.2, 547.9 | 531.3, 533.2 | 579.0, 632.4 | tuning |
+| low range, codes 0 and 15 (MHz) | 528.3, 554.3 | 507.4, 515.2 | 499.4, 501.4 | 546.0, 596.3 | tuning |
+| overlap of the ranges (MHz) | -7.6 | -25.0 | -29.9 | 17.3 | tuning |
+| least swing of PC and PC_B over VDD (%) | 91.0 | 78.2 | 98.5 | 90.6 | tuning |
 | largest common-mode swing (%) | 6.4 | 4.2 | 3.5 | 7.1 | tuning |
 | start-up from EN to 90% of the final swing (ns) | 32 | 60 | 66 | 14 | tuning |
 | restart after EN low for 50 ns (ns) | 20 | 38 | 32 | 14 | tuning |
@@ -59,6 +59,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone with an empty
 | net conductance at the DC point, worst setting (mS) | -3.16 | -2.11 | -2.71 | -3.84 | startup |
 | large-signal x at codes 0 and 15 (probe gyrator) | 0.059, 0.190 | 0.070, 0.114 | 0.027, 0.041 | 0.041, 0.277 | gyrator |
 | least differential, common-mode conductance of the gyrator (uS) | 216, -4181 | 115, -1968 | 29, -818 | 261, -6110 | gyrator |
+| largest frequency error of the Verilog-A model over both ranges and 16 codes (%) | 0.259 | 0.304 | 0.169 | 0.442 | model |
 
 The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 274 cells on 5,686 um², a worst setup slack of 0.044 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.240 ns (slow) and 0.091 ns (fast), and no routing violation (`signoff sim signoff/pcg.toml flow --corner tt`).
 
@@ -79,24 +80,25 @@ A RANGE change on the running generator (`make range-step`, outside CI, schemati
 
 ## Simulation time
 
-Every ngspice run uses one thread. The last whole `.ci/run` on a clean clone took 27.6 minutes of wall time and 142 CPU minutes on 8 cores (`time`, user time of every process). The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time.
+Every ngspice run uses one thread. The last whole `.ci/run` on a clean clone took 48.9 minutes of wall time and 233 CPU minutes on 8 cores (`time`, user time of every process), which is more than the 200 CPU minutes that a 2-core machine allows, and signoff/pending lists it. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time.
 
 | bench | simulated a corner | runs | sum of run times |
 |---|---|---|---|
-| tuning | 4 records of 310 ns and one of 250 ns | 4 | 2,086 s |
-| phase | 10 samples of 125 ns | 40 | 1,704 s |
-| drift | 6 records of 125 ns | 4 | 1,006 s |
-| system | 175 ns with the BIST in Icarus | 4 | 520 s |
-| gyrator | AC sweeps and two records of 140 ns | 4 | 751 s |
-| startup | operating point and AC at 32 settings | 4 | 295 s |
-| logic | three Icarus runs, no corner | 1 | about 1 s |
-| flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 66 s user, 7 s system |
+| tuning | 4 records of 230 ns and one of 250 ns | 4 | 1,962 s |
+| phase | 10 samples of 125 ns | 40 | 2,100 s |
+| drift | 6 records of 125 ns | 4 | 1,274 s |
+| system | 175 ns with the BIST in Icarus | 4 | 659 s |
+| gyrator | AC sweeps and two records of 140 ns | 4 | 1,188 s |
+| startup | operating point and AC at 32 settings | 4 | 415 s |
+| model | two transistor records and one block record of 540 ns, AC runs and two model records | 4 | 1,960 s |
+| logic | three Icarus runs, no corner | 1 | 1 s |
+| flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 131 s |
 
-The planted fault's start-up runs took 82 s, and the core's own configuration 454 s, most of it the core bench on Magic's netlist. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
+The planted faults reran the model bench at four corners (1,381 s), the start-up bench at four corners (272 s) and the logic bench once (under 1 s). The core's own configuration took 1,506 s, nearly all of it the core bench on Magic's netlist, four records of 300 ns. The model bench printed 662, 556, 572 and 696 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
 ## Running
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (read_slang built in) and KLayout, python3, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (read_slang built in) and KLayout, OpenVAF, python3 with numpy and scipy, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine:
 
@@ -105,9 +107,10 @@ make system     # the system bench at tt: frequency, swing, power and bit errors
 make test       # the BIST self-check in Icarus, the figure readers' tests and the bench cases in tests/cases
 make logic      # the logic testbench and reset test (about 1 s)
 make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 70 CPU seconds)
+make model      # compiles model/pcg_gen.va with OpenVAF into build/model (part of make all)
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (about 24 CPU minutes) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Two more targets stay outside CI. `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (about 24 CPU minutes) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Three more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
@@ -125,6 +128,7 @@ The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds an
 | tools/ | ngrun, which runs a deck by hand at tt; merge_fingers.py, which merges the parallel fingers of the extracted core for simulation (`make extract`); phase_wiring.py, which sums the wiring capacitance of PC and PC_B |
 | rtl/ | pcg_bist in SystemVerilog |
 | flow/ | the OpenROAD flow script of pcg_bist, its configuration, constraints and the reader of its reports |
-| tests/ | the BIST self-check, the tests of the figure readers (tests/figures), the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, chain B's good-bit counter left out of the reset, which it must catch in logic_reset, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |
+| tests/ | the BIST self-check, the tests of the figure readers (tests/figures) and of the model bench's measurements (tests/model), the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, chain B's good-bit counter left out of the reset, which it must catch in logic_reset, the DAC legs of CODE0 and CODE3 exchanged, which it must catch in model, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst), design failures, the crossings, the layout notes (layout.md) and the layout's picture, made by `make picture` |
+| model/ | the Verilog-A model of the tank (pcg_gen.va), the model bench and its measurements |
+| doc/ | the datasheet and its pictures, the design review table (design_review.rst), design failures, the crossings, the notes on the layout, the model and the logic, the layout's picture (`make picture`) and the tuning curve (`make tuning-curve`) |

@@ -53,9 +53,9 @@ The 600 MHz setting is RANGE=0 at code 12.
 | parameter | condition | min | typ (tt) | max | unit | bench |
 |---|---|---|---|---|---|---|
 | frequency | 600 MHz setting | 532.3 (slow_cold) | 588.0 | 629.5 (fast_cold) | MHz | system |
-| high range | RANGE=0, codes 0 to 15 | 531.4 | 561.9 to 588.9 | 632.4 | MHz | tuning |
-| low range | RANGE=1, codes 0 to 15 | 499.5 | 528.3 to 554.3 | 596.3 | MHz | tuning |
-| swing of each phase over VDD | codes 0 and 15, both ranges | 78.2 (slow_hot) | 91.0 | 98.4 | % | tuning |
+| high range | RANGE=0, codes 0 to 15 | 531.3 | 561.9 to 588.9 | 632.4 | MHz | tuning |
+| low range | RANGE=1, codes 0 to 15 | 499.4 | 528.3 to 554.3 | 596.3 | MHz | tuning |
+| swing of each phase over VDD | codes 0 and 15, both ranges | 78.2 (slow_hot) | 91.0 | 98.5 | % | tuning |
 | phase of PC_B against PC | 600 MHz setting, 10 mismatch samples | 179.0 | 179.5 to 180.0 | 180.8 | deg | phase |
 | start-up, EN to 90% of the final swing | codes 0 and 15, both ranges | 14 | 32 | 66 | ns | tuning |
 | restart after EN low for 50 ns | 600 MHz setting | 14 | 20 | 38 | ns | tuning |
@@ -85,6 +85,12 @@ With EN low a PMOS header opens the PMOS pair, every bias of the DAC and the cor
 
 A RANGE change on the running generator settles its frequency within 50 ns in both directions (`make range-step`, schematic core, tt). After RANGE falls, or after EN rises in the high range, the off switch's terminals need about 1.5 us to rise from VSS to mid-rail through the bias divider, and their coupled swing reaches -0.50 V meanwhile.
 
+## Model
+
+model/pcg_gen.va is a continuous-time Verilog-A model of the tank for system simulation (doc/model.md). Its parameters come from block runs at the corner in question, and the gyrator's inductance from the fundamental current on the recorded phases, so it holds the gyrator's compression. Against the transistors over all 16 codes of both ranges its largest frequency error is 0.26% at tt, 0.30% at slow_hot, 0.17% at slow_cold and 0.44% at fast_cold (model bench). The tuning curve below is the model's at tt at three temperatures, with the transistor points of the same bench.
+
+![Tuning curve at tt](tuning_curve.png)
+
 ## BIST
 
 pcg_bist sends PRBS7 through both SBL chains of the load, chain A launched on CLK rising and chain B on CLK falling, and counts 32 correct compares in each. A dead clock leaves both counts at 0, and a stuck chain gives about half. Its reset is asynchronous and has no synchroniser, so the reset must be released with CLK stopped or well away from a clock edge. Through the stock OpenROAD flow at a 1.40 ns clock it has 274 cells on 5,686 um², with a worst setup slack of 0.044 ns and a worst hold slack of 0.091 ns over the slow and fast corners (doc/logic.md).
@@ -94,7 +100,6 @@ pcg_bist sends PRBS7 through both SBL chains of the load, chain A launched on CL
 - Amplitude and phase noise, because ngspice's transient is noiseless and no periodic noise analysis was run.
 - The tuning range of the specification. The high range reaches 640 MHz at no corner and the ranges overlap only at fast_cold, so 560 to 640 MHz is not covered at tt, slow_hot and slow_cold.
 - The stretch target of 3.0 mW for the generator, which measures 4.48 mW at tt.
-- Any figure of the Verilog-A model, which is not built yet.
 
 ## Open rows
 
@@ -102,7 +107,7 @@ signoff/pending lists every row still missed, with its best figure. In short:
 
 | row | best figure | cause |
 |---|---|---|
-| highest frequency of the high range, at least 640 MHz | 632.4 MHz at fast_cold, 533.6 MHz at slow_cold | the gyrator's M1 tail is pinned near the phase trough |
-| overlap of the ranges, at least 10 MHz | 17.3 MHz at fast_cold, -29.7 MHz at slow_cold | follows the high range |
+| highest frequency of the high range, at least 640 MHz | 632.4 MHz at fast_cold, 533.2 MHz at slow_cold | the gyrator's M1 tail is pinned near the phase trough |
+| overlap of the ranges, at least 10 MHz | 17.3 MHz at fast_cold, -29.9 MHz at slow_cold | follows the high range |
 | gyrator's common-mode conductance, at least 0 | -818 uS at slow_cold | a common-mode rise lowers M1's current |
 | gyrator probe against the tank, within 10% | 15.1% at fast_cold | the probe is the schematic gyrator, the tank's core is extracted |
