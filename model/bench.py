@@ -159,16 +159,22 @@ def transistor_deck(settings, range_bit):
         "vdata_b data_b 0 {vdd}",
         f".include {ROOT}/bench/latches.inc",
         "",
+    ]
+    lines += record_control(f"transistors_{range_bit}")
+    return "\n".join(lines) + "\n"
+
+
+def record_control(name):
+    return [
         ".control",
         "save pc pc_b",
         f"tran {STEP:.4g} {record_stop():.6g} 0 {STEP:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata transistors_{range_bit}.txt v(pc) v(pc_b)",
+        f"wrdata {name}.txt v(pc) v(pc_b)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def model_card(parameters):
@@ -186,15 +192,8 @@ def model_deck(settings, range_bit, parameters):
         "ntank pc pc_b en range code0 code1 code2 code3 vdd 0 pcg_gen_tank",
         model_card(parameters),
         "",
-        ".control",
-        "save pc pc_b",
-        f"tran {STEP:.4g} {record_stop():.6g} 0 {STEP:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata model_{range_bit}.txt v(pc) v(pc_b)",
-        ".endc",
-        ".end",
     ]
+    lines += record_control(f"model_{range_bit}")
     return "\n".join(lines) + "\n"
 
 
