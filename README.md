@@ -63,7 +63,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone with an empty
 
 The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 274 cells on 5,686 um², a worst setup slack of 0.044 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.240 ns (slow) and 0.091 ns (fast), and no routing violation (`signoff sim signoff/pcg.toml flow --corner tt`).
 
-The drawn core passes DRC and LVS and swings 93.1%, 82.9%, 100.6% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
+The drawn core passes DRC and LVS and swings 93.1%, 83.0%, 100.7% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
 
 What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
 
@@ -80,21 +80,21 @@ A RANGE change on the running generator (`make range-step`, outside CI, schemati
 
 ## Simulation time
 
-Every ngspice run uses one thread. The last whole `.ci/run` on a clean clone took 48.9 minutes of wall time and 233 CPU minutes on 8 cores (`time`, user time of every process), which is more than the 200 CPU minutes that a 2-core machine allows, and signoff/pending lists it. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time.
+Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The last whole `.ci/run` on a clean clone took 36.2 minutes of wall time and 165.4 CPU minutes on 8 cores (`time`, user time of every process, and 0.5 minutes of system time), inside the 200 CPU minutes that a 2-core machine allows. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, from the times of its run folder's files, added over the runs of each bench. Eight one-thread runs shared the cores, so each sum is an upper bound on its CPU time.
 
 | bench | simulated a corner | runs | sum of run times |
 |---|---|---|---|
-| tuning | 4 records of 230 ns and one of 250 ns | 4 | 1,962 s |
-| phase | 10 samples of 125 ns | 40 | 2,100 s |
-| drift | 6 records of 125 ns | 4 | 1,274 s |
-| system | 175 ns with the BIST in Icarus | 4 | 659 s |
-| gyrator | AC sweeps and two records of 140 ns | 4 | 1,188 s |
-| startup | operating point and AC at 32 settings | 4 | 415 s |
-| model | two transistor records and one block record of 540 ns, AC runs and two model records | 4 | 1,960 s |
-| logic | three Icarus runs, no corner | 1 | 1 s |
-| flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 131 s |
+| tuning | 4 records of 230 ns and one of 250 ns | 4 | 1,291 s |
+| phase | 10 samples of 125 ns | 40 | 1,369 s |
+| drift | 6 records of 125 ns | 4 | 825 s |
+| system | 175 ns with the BIST in Icarus | 4 | 420 s |
+| gyrator | AC sweeps and two records of 140 ns | 4 | 755 s |
+| startup | operating point and AC at 32 settings | 4 | 325 s |
+| model | two transistor records and one block record of 540 ns, AC runs and two model records | 4 | 1,541 s |
+| logic | three Icarus runs, no corner | 1 | under 1 s |
+| flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 102 s |
 
-The planted faults reran the model bench at four corners (1,381 s), the start-up bench at four corners (272 s) and the logic bench once (under 1 s). The core's own configuration took 1,506 s, nearly all of it the core bench on Magic's netlist, four records of 300 ns. The model bench printed 662, 556, 572 and 696 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
+The planted faults reran the model bench at four corners (1,280 s), the start-up bench at four corners (252 s) and the logic bench once (under 1 s). The core's own configuration took 221 s of wall time, nearly all of it the core bench on Magic's netlist, four records of 200 ns (780 s added over the runs). The model bench printed 502, 422, 439 and 568 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold, which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
 ## Running
 
@@ -110,7 +110,7 @@ make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 70 CP
 make model      # compiles model/pcg_gen.va with OpenVAF into build/model (part of make all)
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (about 24 CPU minutes) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Three more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (24 CPU minutes when its runs still took two threads each) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Three more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 

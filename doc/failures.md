@@ -51,3 +51,4 @@ The cause common to all three is that M1's drains sit on the rail-to-rail phases
 - On the extracted core the tuning run at fast_cold took 1,405 s of shared-core wall time here and passed signoff's 30-minute limit in CI, so every tuning row at fast_cold had no value. Magic writes each finger as its own device, 433 transistors in the core against 64 in the schematic. The benches now simulate the extracted netlist with parallel fingers merged (doc/layout.md, "The netlist that signoff/pcg.toml simulates"), and the same run took about 600 s with two runs at a time.
 - At slow_cold one drift record, 1.32 V at -40 C, found no operating point on Magic's netlist ('timestep too small' at node iref after gmin and source stepping). The cause was not found. On the merged netlist the same deck converges and gives 1.71% over temperature and 1.95% over the supply (`signoff sim signoff/pcg.toml drift --corner slow_cold`).
 - The system bench released its checker 60 ns after EN, and the swing settled after 62 ns at tt and 66 ns at slow_hot. The release is now 75 ns after EN and the record 15 ns longer, with the same 88 ns between release and reading.
+- CI time: the whole `.ci/run` used 233 CPU minutes against the 200 that a 2-core machine allows, although ngspice was meant to run one thread a run. The ngspice here is built with OpenMP and runs two threads unless `num_threads` is set, and only the core configuration and the model bench set it, so every deck of signoff/pcg.toml ran two threads: a phase deck at tt took 46.7 s of user time for 23.8 s of wall time, against 33.1 s on one thread, with the same figures. The pcg, crossings and plots configurations now set `num_threads=1`, and the core bench's record was cut from 300 to 200 ns, since the core settles within 90 ns at every corner. The next whole run used 165.4 CPU minutes and gave the same figures in signoff/pcg.toml to every digit.
