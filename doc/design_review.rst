@@ -154,8 +154,8 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - W5
      - The CI budget had no room for the model bench and its fault.
      - serious
-     - Records are only as long as their settle checks need.
-     - README: CPU time of each bench and of the whole run.
+     - Records are only as long as their settle checks need, and every ngspice run takes one thread.
+     - README: CPU time of each bench and of the whole run (165.4 CPU minutes in the last whole `.ci/run`, the model fault rerunning the model row at four corners).
      - built
    * - C1
      - Range coverage and overlap failed at every corner of the lumped fixture.
