@@ -80,7 +80,7 @@ A RANGE change on the running generator (`make range-step`, outside CI, schemati
 
 ## Simulation time
 
-Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The last whole `.ci/run` on a clean clone took 36.2 minutes of wall time and 165.4 CPU minutes on 8 cores (`time`, user time of every process, and 0.5 minutes of system time), inside the 200 CPU minutes that a 2-core machine allows. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, from the times of its run folder's files, added over the runs of each bench. Eight one-thread runs shared the cores, so each sum is an upper bound on its CPU time.
+Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The last whole `.ci/run` on a clean clone took 36.2 minutes of wall time and 165.4 CPU minutes on 8 cores (`time`, user time of every process, and 0.5 minutes of system time), inside the 200 CPU minutes that a 2-core machine allows. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, from the times of its run folder's files, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time, except the model bench's: it runs up to three one-thread ngspice processes at once in its folder, and the CPU time that it prints is given below.
 
 | bench | simulated a corner | runs | sum of run times |
 |---|---|---|---|
@@ -94,7 +94,7 @@ Every ngspice run uses one thread: ngspice here is built with OpenMP and runs tw
 | logic | three Icarus runs, no corner | 1 | under 1 s |
 | flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 102 s |
 
-The planted faults reran the model bench at four corners (1,280 s), the start-up bench at four corners (252 s) and the logic bench once (under 1 s). The core's own configuration took 221 s of wall time, nearly all of it the core bench on Magic's netlist, four records of 200 ns (780 s added over the runs). The model bench printed 502, 422, 439 and 568 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold, which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
+The planted faults reran the model bench at four corners (1,280 s of wall time, 1,891 CPU seconds as it printed them), the start-up bench at four corners (252 s) and the logic bench once (under 1 s). The core's own configuration took 221 s of wall time, nearly all of it the core bench on Magic's netlist, four records of 200 ns (780 s added over the runs). The model bench printed 502, 422, 439 and 568 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold, which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
 ## Running
 
