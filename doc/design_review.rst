@@ -155,7 +155,7 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The CI budget had no room for the model bench and its fault.
      - serious
      - Records are only as long as their settle checks need, and every ngspice run takes one thread.
-     - README: CPU time of each bench and of the whole run (165.4 CPU minutes in the last whole `.ci/run`, the model fault rerunning the model row at four corners).
+     - README: CPU time of each bench and of the whole run (165.4 and 162.4 CPU minutes in the whole `.ci/run` of bd605f4 and of e15e03c, the model fault rerunning the model row at four corners).
      - built
    * - C1
      - Range coverage and overlap failed at every corner of the lumped fixture.

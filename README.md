@@ -80,7 +80,7 @@ A RANGE change on the running generator (`make range-step`, outside CI, schemati
 
 ## Simulation time
 
-Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The last whole `.ci/run` on a clean clone took 36.2 minutes of wall time and 165.4 CPU minutes on 8 cores (`time`, user time of every process, and 0.5 minutes of system time), inside the 200 CPU minutes that a 2-core machine allows. A second whole run on a clean clone of the same sources, in a later session on this machine, took 35.5 minutes of wall time and 162.4 CPU minutes (0.9 minutes of system time), ended the same way and gave the same figures. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, from the times of its run folder's files, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time, except the model bench's: it runs up to three one-thread ngspice processes at once in its folder, and the CPU time that it prints is given below.
+Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The whole `.ci/run` on a clean clone of bd605f4 took 36.2 minutes of wall time and 165.4 CPU minutes on 8 cores (`time`, user time of every process, and 0.5 minutes of system time), inside the 200 CPU minutes that a 2-core machine allows. A later whole run on a clean clone of e15e03c, whose changes since bd605f4 are documents only, took 35.5 minutes of wall time and 162.4 CPU minutes (0.9 minutes of system time), ended the same way and gave the same figures. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, from the times of its run folder's files, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time, except the model bench's: it runs up to three one-thread ngspice processes at once in its folder, and the CPU time that it prints is given below.
 
 | bench | simulated a corner | runs | sum of run times |
 |---|---|---|---|
