@@ -36,8 +36,9 @@ endmodule
 module pcg_bist_logic_tb;
   localparam int LATENCY = 3;
   localparam int COMPARES = 32;
-  localparam int CASES = 7;
+  localparam int CASES = 13;
   localparam int CYCLES = 50;       // CLK periods after the reset is released, past the last compare
+  localparam int RELEASE = 2;       // edges of its own clock that each chain stays in reset after rst_n rises
   localparam int STAGE_PS = 150;
 
   int period_ps = 1700;
@@ -84,19 +85,29 @@ module pcg_bist_logic_tb;
   end
 
   // LAUNCHED BITS
-  // Each chain's bits are recorded just after their launch edges, counted from the reset's release.
+  // Each chain's bits are recorded just after their launch edges, counted from the release of its own
+  // registers, which is RELEASE edges after rst_n rises.
   localparam int RECORD = 256;
   int edges_a = 0, edges_b = 0;
+  int waited_a = 0, waited_b = 0;
   logic [0:RECORD-1] sent_a, sent_b;
 
-  always @(posedge clk) if (rst_n === 1'b1 && edges_a < RECORD) begin
-    edges_a++;
-    #1 sent_a[edges_a-1] = din_a;
+  always @(posedge clk) if (rst_n === 1'b1) begin
+    if (waited_a < RELEASE) begin
+      waited_a++;
+    end else if (edges_a < RECORD) begin
+      edges_a++;
+      #1 sent_a[edges_a-1] = din_a;
+    end
   end
 
-  always @(negedge clk) if (rst_n === 1'b1 && edges_b < RECORD) begin
-    edges_b++;
-    #1 sent_b[edges_b-1] = din_b;
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    if (waited_b < RELEASE) begin
+      waited_b++;
+    end else if (edges_b < RECORD) begin
+      edges_b++;
+      #1 sent_b[edges_b-1] = din_b;
+    end
   end
 
   // CHECKS
@@ -126,21 +137,53 @@ module pcg_bist_logic_tb;
     return count;
   endfunction
 
-  task automatic start(input logic clocked);
+  task automatic hold_reset(input logic clocked);
     running = 0;
     clk = 0;
     rst_n = 0;
     #(2 * period_ps);
     running = clocked;
     #(3 * period_ps);
-    if (clocked) @(negedge clk);
-    #(low_ps / 2);
+  endtask
+
+  task automatic release_reset;
     edges_a = 0;
     edges_b = 0;
+    waited_a = 0;
+    waited_b = 0;
     sent_a = 'x;
     sent_b = 'x;
     rst_n = 1;
   endtask
+
+  task automatic start(input logic clocked);
+    hold_reset(clocked);
+    if (clocked) @(negedge clk);
+    #(low_ps / 2);
+    release_reset();
+  endtask
+
+  // The release comes offset_ps after an edge of chain A (rising) or chain B (falling).
+  task automatic start_at_edge(input logic rising, input int offset_ps);
+    hold_reset(1);
+    if (rising) begin
+      @(negedge clk);
+      #(low_ps + offset_ps);
+    end else begin
+      @(posedge clk);
+      #(high_ps + offset_ps);
+    end
+    release_reset();
+  endtask
+
+  function automatic string edge_name(input logic rising, input int offset_ps);
+    string clock_edge, side;
+    clock_edge = rising ? "rising" : "falling";
+    side = offset_ps < 0 ? "before" : "after";
+    if (offset_ps == 0) return $sformatf("reset released at a %s edge", clock_edge);
+    return $sformatf("reset released %0d ps %s a %s edge", offset_ps < 0 ? -offset_ps : offset_ps, side,
+                     clock_edge);
+  endfunction
 
   // Each count is read at the end of the window and again ten periods later, since it must hold.
   task automatic judge(input string name, input int want_a, input int want_b);
@@ -187,6 +230,7 @@ module pcg_bist_logic_tb;
 
   // CASES
   int want;
+  int edge_offsets[3] = '{-1, 0, 1};
 
   initial begin
     if ($value$plusargs("period_ps=%d", period_ps)) $display("CLK period %0d ps", period_ps);
@@ -266,6 +310,14 @@ module pcg_bist_logic_tb;
       #(low_ps / 2);
       rst_n = 1;
       finish("restart after a reset in the window", COMPARES, COMPARES);
+
+      // A release on an edge may be seen by that edge or the next one, and either must give exact counts.
+      foreach (edge_offsets[i]) begin
+        start_at_edge(1, edge_offsets[i]);
+        finish(edge_name(1, edge_offsets[i]), COMPARES, COMPARES);
+        start_at_edge(0, edge_offsets[i]);
+        finish(edge_name(0, edge_offsets[i]), COMPARES, COMPARES);
+      end
     end
 
     failures += CASES - cases_run;

@@ -13,6 +13,23 @@ module pcg_bist #(
   logic clk, dout_a, dout_b, rst_n;
   assign {rst_n, dout_b, dout_a, clk} = in;
 
+  // RESET SYNCHRONISERS
+  logic [1:0] sync_a, sync_b;
+  logic rst_a_n, rst_b_n;  // each chain's reset, released two of its own edges after rst_n
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) sync_a <= '0;
+    else sync_a <= {sync_a[0], 1'b1};
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) sync_b <= '0;
+    else sync_b <= {sync_b[0], 1'b1};
+  end
+
+  assign rst_a_n = sync_a[1];
+  assign rst_b_n = sync_b[1];
+
   // DIN_A and DIN_B have registers of their own, reset to 0. The top bit of each PRBS register resets to 1,
   // which the kit's flip-flops store inverted, and the inverter after it would lie on DIN's half-period path.
   logic din_a, din_b;
@@ -30,8 +47,8 @@ module pcg_bist #(
   logic sample_a, expected_a;  // DOUT_A and its bit, taken at the sample edge
   logic compare_a, hit_a;      // that sample is a compare, and it matched
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_a_n) begin
+    if (!rst_a_n) begin
       prbs_a <= 7'h7f;
       sent_a <= '0;
       fill_a <= '0;
@@ -71,8 +88,8 @@ module pcg_bist #(
   logic sample_b, expected_b;  // DOUT_B and its bit, taken at the sample edge
   logic compare_b, hit_b;      // that sample is a compare, and it matched
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge rst_b_n) begin
+    if (!rst_b_n) begin
       prbs_b <= 7'h55;
       sent_b <= '0;
       fill_b <= '0;
