@@ -48,7 +48,8 @@ set_output_delay {*}$outside -clock_fall -max $budget [get_ports $good_b]
 set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports $good_b]
 
 # RESET
-# The bench releases the reset at a time of its own, with no relation to CLK. Its tree is bounded to
-# half a period so that every register leaves reset within one phase, and it has no hold check.
-set_max_delay [expr {$clk_period / 2}] -ignore_clock_latency -from [get_ports {in[3]}]
-set_false_path -hold -from [get_ports {in[3]}]
+# rst_n comes from the bench at any time and drives only the synchronisers' reset pins. A release near an
+# edge can leave only the first flop of each late or metastable, and the second flop has a whole period to
+# resolve it, so no path from rst_n is timed. The synchronised resets are timed on CLK by the recovery and
+# removal checks of each chain's registers.
+set_false_path -from [get_ports {in[3]}]
