@@ -61,7 +61,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone with an empty
 | least differential, common-mode conductance of the gyrator (uS) | 216, -4181 | 115, -1968 | 29, -818 | 261, -6110 | gyrator |
 | largest frequency error of the Verilog-A model over both ranges and 16 codes (%) | 0.259 | 0.304 | 0.169 | 0.442 | model |
 
-The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 274 cells on 5,686 um², a worst setup slack of 0.044 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.240 ns (slow) and 0.091 ns (fast), and no routing violation (`signoff sim signoff/pcg.toml flow --corner tt`).
+The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 271 cells on 5,492 um², a worst setup slack of 0.042 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.245 ns (slow) and 0.086 ns (fast), and no routing violation (`bash flow/run.sh`).
 
 The drawn core passes DRC and LVS and swings 93.1%, 83.0%, 100.7% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
 

@@ -1,6 +1,6 @@
 # pcg_bist logic
 
-pcg_bist sends a PRBS7 pattern (x^7 + x^6 + 1) through the two SBL chains of pcg_load and counts the bits that come back correct. Chain A is launched on CLK rising and chain B on CLK falling. Each chain is a conversion buffer, four SBL buffers on alternating phases and a sense-amplifier flip-flop (SAFF), so a bit launched on one edge is sampled LATENCY_A (or LATENCY_B) edges of the same kind later. After LATENCY fill edges each chain makes COMPARES compares and then stops. The reset is asynchronous and comes from the bench.
+pcg_bist sends a PRBS7 pattern (x^7 + x^6 + 1) through the two SBL chains of pcg_load and counts the bits that come back correct. Chain A is launched on CLK rising and chain B on CLK falling. Each chain is a conversion buffer, four SBL buffers on alternating phases and a sense-amplifier flip-flop (SAFF), so a bit launched on one edge is sampled LATENCY_A (or LATENCY_B) edges of the same kind later. After LATENCY fill edges each chain makes COMPARES compares and then stops. The reset comes from the bench. It is asserted at once and released to each chain through a synchroniser on that chain's own edge.
 
 ## Ports
 
@@ -11,7 +11,7 @@ The ports are packed into two buses for d_cosim.
 | in[0] | CLK | input | clock, from pcg_clkbuf on PC |
 | in[1] | DOUT_A | input | SAFF output of chain A, changes as CLK falls |
 | in[2] | DOUT_B | input | SAFF output of chain B, changes as CLK rises |
-| in[3] | rst_n | input | asynchronous reset, active low |
+| in[3] | rst_n | input | reset, active low, asserted asynchronously and released through the synchronisers |
 | out[0] | DIN_A | output | pattern into chain A's conversion buffer |
 | out[1] | DIN_B | output | pattern into chain B's conversion buffer |
 | out[7:2] | good_a | output | correct compares of chain A |
@@ -23,6 +23,7 @@ Each chain has its own set, clocked on its launch edge.
 
 | register | width | reset | contents |
 |---|---|---|---|
+| sync | 2 | 0 (by rst_n) | reset synchroniser, whose second bit resets the chain's other registers |
 | prbs | 7 | 7'h7f (A), 7'h55 (B) | pattern generator |
 | din | 1 | 0 | launched bit, which is bit 6 of prbs |
 | sent | LATENCY - 1 | 0 | bits launched two or more edges ago |
@@ -32,11 +33,19 @@ Each chain has its own set, clocked on its launch edge.
 | compare, hit | 1, 1 | 0 | the sample is a compare, and it matched |
 | good | 6 | 0 | correct compares |
 
-DOUT_A changes as CLK falls and is sampled at the next rising edge, so it has half a period to reach pcg_bist (DOUT_B likewise with the edges swapped). It is therefore only registered at its sample edge. The compare is made one edge later and counted one edge after that, so each count settles two edges after its last compare. The system bench reads the counts at 173 ns, and even at 532.7 MHz (slow_cold) they have settled by 140 ns.
+DOUT_A changes as CLK falls and is sampled at the next rising edge, so it has half a period to reach pcg_bist (DOUT_B likewise with the edges swapped). It is therefore only registered at its sample edge. The compare is made one edge later and counted one edge after that, so each count settles two edges after its last compare. The system bench reads the counts at 173 ns. Without the synchronisers they had settled by 140 ns even at 532.7 MHz (slow_cold). The synchronisers delay each chain's start by two of its periods, so at slow_cold the counts settle by about 144 ns.
 
 DIN_A and DIN_B have registers of their own that reset to 0. Bit 6 of each PRBS register resets to 1, which the kit's flip-flops hold inverted, and reading DIN from there would put an inverter on the half-period path to the conversion buffer. Only the bit driven during reset differs, and that bit is never compared.
 
 These two changes leave the system bench as it was. `signoff sim signoff/pcg.toml system --corner tt` gave bit_errors = 0 (good_a = good_b = 32) at 588.04 MHz, with setup margins at the conversion inputs of 519.9 ps (A) and 650.6 ps (B). With DOUT compared in its half period and DIN read from the PRBS registers, the same command gave 521.2 ps and 650.5 ps and the same other figures.
+
+## Reset
+
+Each chain has a two-flop reset synchroniser on its own edge, chain A's on CLK rising and chain B's on CLK falling. rst_n clears both synchronisers directly, and the second flop of each clears the other registers of its chain, so the reset takes effect at once, with or without a clock. After rst_n rises, each synchroniser shifts in a 1 on its chain's edges. The chain's registers leave reset on the second of those edges and launch their first bit on the third.
+
+A release close to an edge may be taken by that edge or by the next one, and it may leave the first flop metastable. The second flop has a whole period to resolve it, and every register of the chain leaves reset on the same edge of its own clock. The bench can therefore release the reset at any time, with CLK running.
+
+With the synchronisers, `signoff sim signoff/pcg.toml system --corner tt` gave bit_errors = 0 (good_a = good_b = 32) at 588.04 MHz, with setup margins at the conversion inputs of 521.9 ps (A) and 654.5 ps (B). `signoff sim signoff/pcg.toml system --corner slow_cold` gave bit_errors = 0 (32 and 32) at 532.29 MHz, with 431.3 ps and 512.5 ps.
 
 ## Logic testbench
 
@@ -44,7 +53,7 @@ The testbench (bench/logic_tb.sv) runs pcg_bist in Icarus against a behavioural 
 
 The period is given by `+period_ps` (1700 ps by default, which is 588 MHz, the frequency of the 600 MHz setting at tt in the system bench). The command bench runs the testbench at 1700, 1786 and 1563 ps, which are 588, 560 and 640 MHz, and adds the figures of the three runs.
 
-Each case releases the reset in the middle of a low phase, runs 50 periods, checks both counts, runs 10 more periods and checks them again. The testbench records the bit on DIN after every launch edge, and the expected count of a stuck chain is computed from those records.
+Each case releases the reset, runs 50 periods, checks both counts, runs 10 more periods and checks them again. The reset is released in the middle of a low phase, except in the cases that release it near an edge. The testbench records the bit on DIN after every launch edge, counted from the second edge of the chain after rst_n rises, and the expected count of a stuck chain is computed from those records.
 
 | case | expected good_a | expected good_b | result at each period |
 |---|---|---|---|
@@ -55,10 +64,14 @@ Each case releases the reset in the middle of a low phase, runs 50 periods, chec
 | chain B stuck at 0 | zeros among bits 1 to 32 of DIN_B | 32 | 32, 19 |
 | dead clock (CLK held low) | 0 | 0 | 0, 0 |
 | reset 20 periods into the window, then released | 32 | 32 | 32, 32 |
+| reset released 1 ps before, at and 1 ps after a CLK rising edge (three cases) | 32 | 32 | 32, 32 |
+| reset released 1 ps before, at and 1 ps after a CLK falling edge (three cases) | 32 | 32 | 32, 32 |
+
+The cases near an edge cover both ways that a synchroniser can take the release. In Icarus the edge itself takes a release at the same instant, as it takes one 1 ps before, and a release 1 ps after the edge is taken by the next one. Note that a simulation without delays cannot show the hazard that the synchronisers remove, which is the registers of one chain leaving reset on different edges through the skew of the reset tree. The flow's recovery and removal checks cover that.
 
 The clean case also checks that every recorded bit of both chains obeys x^7 + x^6 + 1 and that the pattern is not all zeros. A stuck case whose expected count comes out as 0 or 32 counts as a failure, because it would not tell a stuck chain from a dead or a clean one. A case that cannot run counts as a failure. This covers a period too short for the model's stages, which `make test` checks, and a testbench that stops before its last case, which a 100 us limit catches.
 
-The testbench prints `failures = N`, the number of checks that did not hold. `signoff sim signoff/pcg.toml logic --corner tt` (or `make logic`) printed `failures = 0` over the three periods, in 0.8 s.
+The testbench prints `failures = N`, the number of checks that did not hold. `python3 bench/logic.py`, the command that `make logic` runs through signoff, printed `failures = 0` over the three periods (39 cases), in 0.25 s.
 
 ## Reset test
 
@@ -66,7 +79,7 @@ Each run begins with the reset test. CLK, rst_n, DOUT_A and DOUT_B start unknown
 
 ## Planted fault
 
-tests/faults/good_b_reset.patch leaves good_b out of the reset. Applied to a copy of the repository, `signoff sim signoff/pcg.toml logic --corner tt` printed `reset_unknowns = 36` (six bits, two checks, three periods) and `failures = 45`, so logic_reset and logic_bench both fail. The configuration's [[fault]] entry names logic_reset.
+tests/faults/good_b_reset.patch leaves good_b out of the reset. Applied to a copy of the repository, `python3 bench/logic.py` printed `reset_unknowns = 36` (six bits, two checks, three periods) and `failures = 81`, so logic_reset and logic_bench both fail. The configuration's [[fault]] entry names logic_reset.
 
 ## Flow
 
@@ -94,24 +107,25 @@ The SDC (flow/pcg_bist.sdc) gives each port a budget from the mean clock arrival
 | DIN_B | CLK rising | 0 to 0.10 ns |
 | good_a | CLK rising | 0 to 0.28 ns |
 | good_b | CLK falling | 0 to 0.28 ns |
-| rst_n | none | at most 0.70 ns to every register, no hold check |
+| rst_n | none | not timed |
 
-The DOUT and count budgets are 20% of the period. DIN needs to be settled when the conversion buffer's phase rises, and outside pcg_bist it passes only the bench's buffer, so its budget is that buffer's delay at the slow corner. The reset is released at a time of the bench's own choosing, so it is not timed against CLK. Instead, its tree is bounded to half a period, so that every register leaves reset within one phase.
+The DOUT and count budgets are 20% of the period. DIN needs to be settled when the conversion buffer's phase rises, and outside pcg_bist it passes only the bench's buffer, so its budget is that buffer's delay at the slow corner. rst_n is released at a time of the bench's own choosing and drives only the synchronisers, so none of its paths is timed. Each synchronised reset is timed on its chain's edge, from the synchroniser's second flop to the recovery and removal checks of the chain's registers.
 
 The figures are read by OpenROAD from the routed design, one corner a session, with the parasitics that OpenRCX extracted in the finish stage. The platform has one set of extraction rules, so both corners use the same nominal parasitics. OpenRCX writes the clock buffers' names with escaped brackets, which OpenSTA then cannot find, so the script unescapes them before reading the SPEF. The stock flow's own final report lacks those parasitics.
 
-`signoff sim signoff/pcg.toml flow --corner tt` gave:
+`bash flow/run.sh` gave:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) |
 |---|---|---|
-| slow | 0.044 | 0.240 |
-| fast | 0.231 | 0.091 |
+| slow | 0.042 | 0.245 |
+| fast | 0.231 | 0.086 |
 
-- setup_slack_ns = 0.044, from DOUT_A to its sample register at the slow corner
-- hold_slack_ns = 0.091, between the sent_b registers at the fast corner
+- setup_slack_ns = 0.042, from DOUT_A to its sample register at the slow corner
+- hold_slack_ns = 0.086, between the two flops of chain A's synchroniser at the fast corner
+- the synchronised resets have a worst recovery slack of 0.341 ns (slow) and a worst removal slack of 0.193 ns (fast)
 - route_violations = 0, after the detailed router's last iteration
-- 274 cells (163 after synthesis, 66 of them flip-flops), 5,686 um^2 of cells at 49% utilization on a 145.9 um by 145.9 um die
-- CPU time 65.9 s user and 7.1 s system, 70 s of wall time on one thread, nearly all of it in the flow
+- 271 cells (168 after synthesis, 70 of them flip-flops), 5,492 um^2 of cells at 44% utilization on a 148.5 um by 148.5 um die
+- CPU time 65.8 s user and 15.1 s system, 77 s of wall time on one thread, nearly all of it in the flow
 
 The parsers of both command benches have unit tests in tests/figures, which `make test` runs.
 
