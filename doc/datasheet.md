@@ -93,7 +93,7 @@ model/pcg_gen.va is a continuous-time Verilog-A model of the tank for system sim
 
 ## BIST
 
-pcg_bist sends PRBS7 through both SBL chains of the load, chain A launched on CLK rising and chain B on CLK falling, and counts 32 correct compares in each. A dead clock leaves both counts at 0, and a stuck chain gives about half. Its reset is asserted at once and released to each chain through a synchroniser on that chain's own clock edge, so it can be released at any time with CLK running. Through the stock OpenROAD flow at a 1.40 ns clock it has 274 cells on 5,686 um², with a worst setup slack of 0.044 ns and a worst hold slack of 0.091 ns over the slow and fast corners (doc/logic.md).
+pcg_bist sends PRBS7 through both SBL chains of the load, chain A launched on CLK rising and chain B on CLK falling, and counts 32 correct compares in each. A dead clock leaves both counts at 0, and a stuck chain gives about half. Its reset is asserted at once and released to each chain through a synchroniser on that chain's own clock edge, so it can be released at any time with CLK running. Through the stock OpenROAD flow at a 1.40 ns clock it has 271 cells on 5,492 um², with a worst setup slack of 0.042 ns and a worst hold slack of 0.086 ns over the slow and fast corners (doc/logic.md).
 
 ## Not claimed
 
