@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl model test system logic flow signoff layout extract picture plots range-step crossings tuning-curve clean
+.PHONY: all rtl model test system logic flow signoff layout extract picture plots range-step fixture crossings tuning-curve clean
 
 all: rtl layout extract model
 
@@ -57,8 +57,13 @@ doc/pcg_core_layout.png: $(BUILD)/layout/pcg_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 # OUTSIDE CI
+# The range step on the schematic core, whose switch terminals it probes by name
 range-step:
-	cd bench && ../tools/ngrun range_step.sp
+	signoff sim steps/pcg_steps.toml range_step --corner tt,slow_hot -j $(JOBS) --out $(BUILD)/range_step
+
+# The core on the lumped fixture at the four corners
+fixture:
+	signoff sim fixture/pcg_fixture.toml lumped --corner tt,slow_hot,slow_cold,fast_cold -j $(JOBS) --out $(BUILD)/fixture
 
 # The model bench at tt at three temperatures, drawn with its transistor points.
 tuning-curve: rtl layout extract model

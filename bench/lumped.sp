@@ -66,6 +66,10 @@ let code_of[1] = 15
 let code_of[2] = 15
 let code_of[3] = 0
 let count = length(code_of)
+let f_of = 0*vector(4)
+let x_of = 0*vector(4)
+let swing_of = 0*vector(4)
+let power_of = 0*vector(4)
 
 let k = 0
 while k lt count
@@ -120,9 +124,28 @@ while k lt count
   echo "range $&range_now code $&code: swing_pct $&swing_pct drift_pct $&drift_pct power_mw $&power_mw"
   echo "range $&range_now code $&code: gyr_ma $&gyr_ma xa_pp $&xa_pp xa_mean $&xa_mean"
 
+  let f_of[k] = f_mhz
+  let x_of[k] = x
+  let swing_of[k] = swing_pct
+  let power_of[k] = power_mw
   destroy
   let k = k + 1
 end
+
+* FIGURES
+let f_high_code0_mhz = f_of[0]
+let f_high_code15_mhz = f_of[1]
+let f_low_code15_mhz = f_of[2]
+let f_low_code0_mhz = f_of[3]
+let overlap_mhz = f_low_code15_mhz - f_high_code0_mhz
+let x_high_code0 = x_of[0]
+let x_high_code15 = x_of[1]
+let x_low_code15 = x_of[2]
+let x_low_code0 = x_of[3]
+let least_swing_pct = vecmin(swing_of)
+let most_power_mw = vecmax(power_of)
+print f_high_code0_mhz f_high_code15_mhz f_low_code15_mhz f_low_code0_mhz overlap_mhz
+print x_high_code0 x_high_code15 x_low_code15 x_low_code0 least_swing_pct most_power_mw
 .endc
 
 .end
