@@ -10,19 +10,30 @@ pcg range step: switch terminals and frequency after EN rises in the high range 
 .include data.inc
 
 .control
-save pc pc_b xdut.xgen.xcore.xrange.sw_a xdut.xgen.xcore.xrange.sw_b
+save pc pc_b vdd xdut.xgen.xcore.xrange.sw_a xdut.xgen.xcore.xrange.sw_b
 
 * STEPS
-* EN rises at 10 ns in the high range, RANGE rises at 250 ns (low range) and falls at 450 ns (high range).
-* Its source is DC, so the transient is stopped at each step, the source altered and the transient resumed.
+* EN rises at 10 ns in the high range, RANGE rises at 250 ns (low range), falls at 450 ns (high range) and
+* pulses high for 20 ns at 600 ns, shorter than the precharge's delays. Its source is DC, so the transient is
+* stopped at each step, the source altered and the transient resumed.
 let step_low = 250n
 let step_high = 450n
-let record_end = 700n
+let pulse_on = 600n
+let pulse_off = 620n
+let record_end = 800n
 stop when time > $&step_low
 tran 20p $&record_end 0 20p
 alter vrange dc = $&range_level
 delete all
 stop when time > $&step_high
+resume
+alter vrange dc = 0
+delete all
+stop when time > $&pulse_on
+resume
+alter vrange dc = $&range_level
+delete all
+stop when time > $&pulse_off
 resume
 alter vrange dc = 0
 delete all
@@ -35,21 +46,24 @@ let vdiff = v(pc) - v(pc_b)
 let sw_a = v(xdut.xgen.xcore.xrange.sw_a)
 let sw_b = v(xdut.xgen.xcore.xrange.sw_b)
 let terminals = (sw_a + sw_b)/2
-let events = vector(3)
+let events = vector(4)
 let events[0] = 10n
 let events[1] = step_low
 let events[2] = step_high
-let ends = vector(3)
+let events[3] = pulse_off
+let ends = vector(4)
 let ends[0] = step_low
 let ends[1] = step_high
-let ends[2] = record_end
-let freq_final = 0*vector(3)
-let freq_settle = 0*vector(3)
-let terminal_final = 0*vector(3)
-let terminal_settle = 0*vector(3)
-let terminal_min = 0*vector(3)
+let ends[2] = pulse_on
+let ends[3] = record_end
+let freq_final = 0*vector(4)
+let freq_settle = 0*vector(4)
+let terminal_final = 0*vector(4)
+let terminal_settle = 0*vector(4)
+let terminal_min = 0*vector(4)
+meas tran supply avg v(vdd) from=10n to=$&record_end >> measures.log
 let s = 0
-while s lt 3
+while s lt 4
   let start = events[s]
   let windows = floor((ends[s] - start)/10n) - 1
   let last_from = start + 10n*(windows - 1)
@@ -66,13 +80,21 @@ while s lt 3
   end
 
   * SETTLING
-  * A quantity has settled at the end of the last window more than 1 MHz or 10 mV off the final one.
+  * The frequency has settled at the end of the last window more than 1 MHz off the final one. The off
+  * terminals have settled at the end of the last window whose mean is more than 10% of VDD off mid-rail,
+  * and the low range's at the end of the last window more than 10 mV above VSS.
+  let target = supply/2
+  let tolerance = 0.1*supply
+  if s eq 1
+    let target = 0
+    let tolerance = 10m
+  end
   let j = 0
   while j lt windows - 1
     let from = start + 10n*j
     let to = from + 10n
     meas tran level avg terminals from=$&from to=$&to >> measures.log
-    if abs(level - final_level) gt 10m
+    if abs(level - target) gt tolerance
       let terminal_settle[s] = to - start
     end
     let span = 0
@@ -101,9 +123,13 @@ let terminal_settle_low_ns = 1e9*terminal_settle[1]
 let terminal_settle_high_ns = 1e9*terminal_settle[2]
 let terminal_min_enable_v = terminal_min[0]
 let terminal_min_high_v = terminal_min[2]
+let terminal_pulse_v = terminal_final[3]
+let terminal_settle_pulse_ns = 1e9*terminal_settle[3]
+let terminal_min_pulse_v = terminal_min[3]
 print freq_enable_mhz terminal_enable_v terminal_settle_enable_ns terminal_min_enable_v
 print freq_low_mhz freq_settle_low_ns terminal_low_v terminal_settle_low_ns
 print freq_high_mhz freq_settle_high_ns terminal_high_v terminal_settle_high_ns terminal_min_high_v
+print terminal_pulse_v terminal_settle_pulse_ns terminal_min_pulse_v
 .endc
 
 .end

@@ -23,8 +23,8 @@ XN4 SW_B HOLD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u 
 
 * TERMINAL PRECHARGE
 * When HOLD falls the divider alone needs 1.5 us to lift the terminals from VSS, and their coupled swing dips to
-* -0.5 V meanwhile. For about 40 ns after HOLD falls, PRE ties each terminal to mid-rail through 10 kohm legs, a
-* 4 ns time constant. The switch stays on for the first 20 ns and then opens over about 10 ns, so that its terminals
+* -0.5 V meanwhile. For about 35 ns after HOLD falls, PRE ties each terminal to mid-rail through 10 kohm legs, a
+* 4 ns time constant. The switch stays on for the first 10 ns and then opens over about 10 ns, so that its terminals
 * leave VSS while shorted together and the legs hold their mean at mid-rail while the switch lets go.
 XP9 PRE_TOP_A PRE_B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XR5 PRE_TOP_A SW_A VSS rppd w=0.5u l=19u b=0 ; 10 kohm
@@ -36,13 +36,16 @@ XR8 SW_B PRE_FOOT_B VSS rppd w=0.5u l=19u b=0
 XN10 PRE_FOOT_B PRE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * DELAYED HOLD
-* Two RC sections of 100 kohm and 0.2 pF: HOLD_D1 falls about 20 ns after HOLD, HOLD_D2 about 45 ns after.
+* Two RC sections: HOLD_D1 falls about 10 ns after HOLD and HOLD_D2 about 35 ns after (tt). HOLD rising empties
+* both sections at once, so that a short pulse of HOLD still arms the precharge.
 XP11 DELAY_IN HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XN11 DELAY_IN HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XR9 DELAY_IN DELAY1 VSS rhigh w=0.5u l=36.75u b=0
-XC3 DELAY1 VSS cap_cmim w=11.5u l=11.5u
-XR10 DELAY1 DELAY2 VSS rhigh w=0.5u l=36.75u b=0
+XR9 DELAY_IN DELAY1 VSS rhigh w=0.5u l=18.4u b=0 ; 50 kohm
+XC3 DELAY1 VSS cap_cmim w=11.5u l=11.5u ; 0.2 pF
+XR10 DELAY1 DELAY2 VSS rhigh w=0.5u l=36.75u b=0 ; 100 kohm
 XC4 DELAY2 VSS cap_cmim w=11.5u l=11.5u
+XN21 DELAY1 HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XN22 DELAY2 HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XP12 HOLD_D1 DELAY1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XN12 HOLD_D1 DELAY1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XP13 HOLD_D2 DELAY2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u

@@ -22,7 +22,7 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - R2
      - A dead clock read as no errors, and a stuck chain fails only about half of the bits.
      - serious
-     - The checker counts correct compares and has an asynchronous reset from the bench.
+     - The checker counts correct compares. Its reset comes from the bench, is asserted asynchronously and is released through a two-flop synchroniser on each chain's own clock edge.
      - tests/cases/en_low.sed (must give 64) and tests/cases/stuck_din_b.sed (must give more than 0), run by ``make test``, and the logic testbench's dead-clock and stuck-chain cases (row logic_bench).
      - built
    * - R3
@@ -70,9 +70,9 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - R10
      - The off range switch swung below VSS.
      - serious
-     - The off terminals are held near mid-rail through kit resistors.
-     - bench/range_step.sp (make range-step, outside CI, schematic core): in the high range the terminals settle at 0.593 V, but after each release from VSS they take 1,500 ns to get there and dip to -0.503 V meanwhile (doc/failures.md). The tuning bench's terminal figure was dropped, because signoff voids a run whose probe names the schematic's net inside the extracted core.
-     - pending
+     - The off terminals are held near mid-rail through kit resistors, and precharged there through 10 kohm legs for about 45 ns after HOLD falls (X6).
+     - ``make range-step`` (bench/range_step.sp on the schematic core, outside CI, since signoff voids a run whose probe names the schematic's net inside the extracted core): the lowest terminal voltage and the settle time after EN rises and after RANGE falls.
+     - built
    * - R11
      - Two bands of 8% could not cover 560 to 640 MHz at every corner.
      - serious
@@ -211,3 +211,39 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The product gyrator has no feed.
      - Not applicable.
      - closed
+   * - X1
+     - The M1 pair's drains follow the rail-to-rail phases, so its tail node sits at the trough (50 mV at tt code 12, 22 mV at slow_cold code 15) and the 128-unit tail delivers 2.54, 1.16 and 0.23 mA at tt, slow_hot and slow_cold. No tail pair reaches range_high at the slow corners.
+     - serious
+     - M1 with its sources on VSS, near class B, its gates coupled from X and biased from a replica. Three attempts of this family on the lumped fixture missed (doc/failures.md, Tuning range), so the landed core keeps its tail.
+     - range_high and range_overlap at every corner, and x at code 15 on the lumped fixture (``make fixture``).
+     - pending
+   * - X2
+     - In class B a replica on the DAC current moves only M1's quiescent point, so x changes by 1.0 to 2.4 times from code 0 to code 15 where the corners need about 6.
+     - serious
+     - The code sets the X swing through PMOS mirror loads on the DAC current. On the fixture the X swing did follow the code, and x went from about 0.03 at code 0 to 0.32 at code 15 at tt (doc/failures.md, Tuning range, first attempt).
+     - The fixture's x at codes 0 and 15 in both ranges at the four corners, then the tuning bench's four edges.
+     - pending, not built
+   * - X3
+     - With M1's gates driven directly from X, X bottoms out below M2's tail node, so M2's tail is pinned at the X trough where x must be largest.
+     - serious
+     - M2's sources on VSS and its gates coupled from the phases, M1's gates coupled from X. On the fixture a DC-coupled M2 on VSS formed a common-mode latch after a dip of the swing (second attempt).
+     - x at code 15 at slow_hot and slow_cold on the fixture, then range_high there.
+     - pending, not built
+   * - X4
+     - The widths, the pull-up and the 5 mW row form one fixed point. A fixed pair current cannot serve both tt and slow_cold, and a cross-coupled PMOS has only half the supply as gate drive at mid-rail.
+     - serious
+     - An amplitude loop on a PMOS header off the phases, with pull-up strength from gate drive. The fixture's first cut could not source the gyrator's mean current at tt code 15, and the swing collapsed and restarted (second attempt).
+     - The system bench at tt: the 600 MHz setting within half a code step of 600 MHz and power_mw at most 5.
+     - pending, not built
+   * - X5
+     - The stability rows are AC at the DC point, where a class-B M1 is nearly off and an amplitude loop is open.
+     - serious
+     - A bench that kicks the running generator with a common-mode current step and a differential amplitude step at codes 0 and 15 in both ranges, with decay times as rows. It comes with the class-B core and its loops.
+     - The stability rows, once built.
+     - pending, not built
+   * - X6
+     - On the extracted core the 600 MHz setting runs at 588.0 MHz at tt, and after RANGE falls or EN rises in the high range the switch terminals take 1.5 us to leave VSS and dip to -0.50 V meanwhile.
+     - serious
+     - The terminals are precharged: for about 45 ns after HOLD falls, 10 kohm legs tie each terminal to mid-rail, and the switch stays on for the first 20 ns and then opens over about 10 ns. The setting waits for the tuning range (setting_code).
+     - ``make range-step`` at tt and slow_hot, and the same bench at the four corners (doc/failures.md).
+     - built for the terminals, the setting pending
