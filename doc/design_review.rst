@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,27 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The terminals are precharged: for about 45 ns after HOLD falls, 10 kohm legs tie each terminal to mid-rail, and the switch stays on for the first 20 ns and then opens over about 10 ns. The setting waits for the tuning range (setting_code).
      - ``make range-step`` at tt and slow_hot, and the same bench at the four corners (doc/failures.md).
      - built for the terminals, the setting pending
+   * - P1
+     - A pulse of HOLD shorter than the precharge's delays (RANGE high for 20 ns in the high range at tt) never fired PRE, because the RC sections discharged as slowly as they charged. The switch then opened on terminals at VSS, which dipped to -0.50 V and were still at 0.30 V 230 ns later.
+     - serious
+     - HOLD rising empties both RC sections at once through 1 um NMOS, so every fall of HOLD starts a full precharge.
+     - ``make range-step``: the 20 ns RANGE pulse at 600 ns and the lowest terminal voltage after it.
+     - built
+   * - P2
+     - Start-up slowed from 47.5 to 57.5 ns at slow_hot and from 57.5 to 70.5 ns at slow_cold, because the switch stayed on with its terminals at mid-rail for 34 to 48 ns after EN, where it is lossy.
+     - minor
+     - The switch's hold-on after HOLD falls is cut from about 20 to about 10 ns at tt.
+     - startup_ns of the tuning bench at every corner.
+     - built
+   * - P3
+     - The swing dips for about 30 ns after RANGE falls (slow_hot from 0.817 to 0.747 V, 69% of VDD).
+     - minor
+     - None beyond P2. The dip is transient and the frequency settles within 40 ns.
+     - ``make range-step``.
+     - open
+   * - P4
+     - The range step judged the off terminals' settling against its own last window, while they were still creeping towards mid-rail.
+     - minor
+     - The settle time is now judged against mid-rail within 10% of VDD.
+     - ``make range-step``.
+     - built

@@ -12,7 +12,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The generator did not start at slow_hot and slow_cold (ss, 1.08 V). At slow_hot with code 4 the phases settled together at 0.39 V (probe at ss, 125 C), just above the start-up NOR's trip of 0.38 V, so the tail stayed on, and at slow_cold Vtn + |Vtp| (0.99 V) left the directly cross-coupled pairs in weak inversion at their DC point. Two fixes on that core were tried by hand and not kept: a NOR tripping near 0.5 V with a 32 um NMOS pair, which held the tail off while the tank ran, and a fast NOR with its own filter. The core was then rebuilt: the NMOS pair's gates are coupled through cap_cmim and biased from a replica on IPAIR, the NOR is gone, and a differential swing detector keeps the M1 tail off at the DC point. The start-up bench gives a margin of 2.87, 2.08, 2.93 and 4.59 at tt, slow_hot, slow_cold and fast_cold.
 - With the landed core, the 600 MHz setting swung only 62% of VDD at tt and 125 C (half the peak-to-peak of PC - PC_B over the last 5 ns of the drift record), below the 70% that the swing row asks for. The tuning bench reads the swing at the corner's own temperature only, so it did not show. With the rebuilt core the drift bench's 125 C records run above 70% and give a frequency at tt, slow_hot and fast_cold (whole run on the extracted core).
 - The range switch's terminal divider was 21 kohm a leg, not the 200 kohm intended, because rppd is 260 ohm a square. It drew 29 uA and was not gated by EN. It is now rhigh at 200 kohm a leg with an NMOS footer on EN.
-- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V, the junction forward bias that the mid-rail bias was meant to avoid. The rerun on the rebuilt core (`make range-step` at tt, schematic core, 1,452 CPU seconds) gave the same: 1,500 ns to 0.593 V and -0.503 V at the lowest, while the frequency settled within 50 ns of each step in both directions (566.9 MHz low, 604.9 MHz high) and the terminals reached VSS within 50 ns in the low range. The terminals are also at VSS while EN is low, so every enable in the high range passes through the same 1.5 us. It is still open: a faster lift needs a lower divider resistance, which costs static current, or a switched precharge of the terminals to mid-rail.
+- A RANGE change from the low to the high range on the running generator leaves the off-switch terminals near VSS, and the divider needs about 1.5 us to lift them to mid-rail. Until then their coupled swing takes them down to -0.50 V, the junction forward bias that the mid-rail bias was meant to avoid. The rerun on the rebuilt core (`make range-step` at tt, schematic core, 1,452 CPU seconds) gave the same: 1,500 ns to 0.593 V and -0.503 V at the lowest, while the frequency settled within 50 ns of each step in both directions (566.9 MHz low, 604.9 MHz high) and the terminals reached VSS within 50 ns in the low range. The terminals are also at VSS while EN is low, so every enable in the high range passes through the same 1.5 us. The terminals are now precharged: for about 35 ns after HOLD falls, 10 kohm legs tie each to mid-rail, and the switch stays on for the first 10 ns and opens over the next 10 ns, so that it lets go of terminals that are already at mid-rail. A first version that opened the switch at once still dipped to -0.51 V, because the terminals took their coupled swing from wherever the phase stood at that instant. A review of the precharge then found that a pulse of HOLD shorter than the delays never fired it (P1 in doc/design_review.rst), so HOLD rising now empties the delay sections at once. The range step (bench/range_step.sp, schematic core, `signoff sim steps/pcg_steps.toml range_step` at the four corners) now gives the lowest terminal voltages below, and the terminals are within 10% of VDD of mid-rail within 10 ns of each event.
+
+  | event | tt | slow_hot | slow_cold | fast_cold |
+  |---|---|---|---|---|
+  | EN rises in the high range | -0.033 V | -0.029 V | -0.026 V | -0.090 V |
+  | RANGE falls | -0.031 V | -0.034 V | -0.043 V | -0.036 V |
+  | RANGE high for 20 ns | -0.023 V | -0.032 V | -0.040 V | -0.065 V |
+
 - The range capacitors added 31% to the tank, and the gyrator spans only 9% within a range, so the ranges did not overlap at tt (low range code 15 at 541 MHz against high range code 0 at 566 MHz). The range capacitors were cut to 0.8 pF each, which adds 14%.
 
 - With a 20 uA pair bias the start-up margin at slow_hot was 1.70 (start-up bench), because the coil's resistance there is 38% above its 27 C value. The pair bias is now 30 uA, which gives 2.08.
@@ -31,6 +38,28 @@ The ranges stay pending after the attempts below. Figures of attempts 2 and 3 co
 3. M1's gates were coupled from X and biased from a replica, and separately M1 was made a class-C pair with a tail a side. The first gave x from 0.05 to 0.30 at tt but a loss of 2.5 to 3.8 mS, and the tank died at tt and slow_hot with code 15. The second had a loss of only 0.1 to 0.3 mS but x of at most 0.13.
 
 The cause common to all three is that M1's drains sit on the rail-to-rail phases. The tail node is pinned near the phase trough for much of each cycle, so the tail mirror is in triode and delivers 2.2 mA of its 10.9 mA at tt and 0.5 of 8.5 mA at slow_cold (design review, case C2), and a wider M1 steers the tail to the high phase, which is a loss. The kept design has a 24 um M1 and a 100 mV X shift. Its best figures are in signoff/pending.
+
+### Class-B gyrator on VSS
+
+The review of the drawn core (X1) showed that no tail pair can reach range_high at the slow corners, so three attempts moved M1 and M2 onto VSS as the plan's direction has it. Each ran on the lumped fixture (bench/lumped.sp: the core cell by cell on 5.3 pF of cap_cmim a phase, the coil, the DAC and an ideal PTAT IREF, `make fixture` or `signoff sim fixture/pcg_fixture.toml lumped` at the four corners) with candidate cells on work branches that did not land. The tank alone rings near 545 MHz at tt, 520 MHz at the slow corners and 565 to 573 MHz at fast_cold on this fixture, so range_high needs x of about 0.55 at code 15 at the slow corners. The landed core on the same fixture gives 593.6, 550.6, 531.7 and 641.6 MHz at high range code 15 (x 0.19, 0.12, 0.04 and 0.28 at tt, slow_hot, slow_cold and fast_cold).
+
+| attempt | gyrator and pair | high range code 15 at tt, slow_hot, slow_cold, fast_cold (MHz) | x at code 15 | other |
+|---|---|---|---|---|
+| 1 | M1 80 um on VSS, gates coupled from X through 0.49 pF and biased from a 2 um replica on IGYR; M2 10 um on VSS, coupled from the phases and DC-biased from the X common mode; PMOS loads at 6 times IBIAS; landed pair | 628.7, no figure, 556.2, 689.0 | 0.32, none, 0.14, 0.45 | g 1.0 mS and 6.0 mW at tt, swing 94% |
+| 2 | M2 as a tailed pair (40 um, 16 times IBIAS), loads as diodes on the X common mode; separately a pair with a peak comparator on a 200 um header and cap-coupled PMOS gates | 590.5, 527.5, 537.8, 635.1 (swing held near 80% by a bench loop) | 0.16, 0.02, 0.05, 0.22 | g 2.3 mS at tt; the new pair let M1 pull the phases' mean to 0.2 V at tt code 15, and the oscillation collapsed and restarted |
+| 3 | attempt 1 with M1's sources on a footer of 80 times IBIAS gated by ENG, and M1's bias from a 6 um replica on a copy of IBIAS, so it follows the code | 598.9, 548.8, 550.2, 632.1 | 0.21, 0.11, 0.11, 0.24 | start-up margin 2.26 to 7.43, swing 79 to 109%, 5.35 mW at code 15 at tt |
+
+The figures are those that each attempt's fixture runs printed, the first from the fixture run r8, the second from d1 (gyrator, with the pair's swing held by a bench loop) and c1 (pair), the third from f2 and f2b.
+
+What bounds this family, from the waveforms of these runs:
+
+- Current drawn while the phase is above mid-rail is loss, and current drawn below it is gain. At slow_cold, code 15, M1A peaks at 4.3 mA with its gate at 0.97 V as PC falls through 0.49 V, and 0.2 ns later PC is at 0.04 V, where M1A is in triode and its current falls to zero. The useful window is about 0.35 ns of a 1.82 ns period, so M1's mean current at the slow corners saturated near 2 mA where about 5 mA is needed. Size sweeps at slow_cold (M1 80 to 240 um, loads 6 to 24 times IBIAS, M2 10 to 60 um, gate resistors up to 1.6 kohm) all stayed at x of 0.05 to 0.16.
+- M1's gate cannot go higher. X's top is about VDD less the PMOS loads' saturation voltage, about 1.0 V at 1.08 V, and the coupling capacitor divides it further, which leaves 0.35 to 0.4 V of overdrive at the peak at ss and -40 C. x at slow_cold rose from 0.105 at 1.08 V to 0.221 at 1.32 V on the same cell.
+- A wider M1 loads X with its gate, and more load current moves X earlier in the cycle, where M1's current is loss. With loads at 12 times IBIAS x at tt rose to 0.35 but g to 2.1 mS, while slow_cold stayed at 0.11.
+- With M1 and M2 on VSS the X common mode has a latch. A dip of the swing lifts both X nodes, both M1 gates follow, M1 holds both phases near VSS and M2 loses its drive. Attempt 2 met it on the held-swing fixture and attempt 3 with a footer of 160 times IBIAS (slow_cold code 15 at 419.6 MHz with x of -0.27), which is why attempt 3's footer stops at 80 times IBIAS.
+- A phase lag in M1's gate drive lowers the loss as expected, but costs gate swing. At tt, 0.8 and 1.6 kohm in series with M1's gates lowered g over x from 2.56 to 1.94 and 1.63 mS, while x fell from 0.21 to 0.16 and 0.13.
+
+An NMOS-only M1 working from a 1.08 V phase at -40 C therefore reaches x of only about 0.1 to 0.15 without latching, a third of what range_high needs. The next family must deliver M1's current on the phase's falling half without the trough cutting it off, for example a complementary PMOS half that sources current on the rising crossing, and the pair needs an amplitude loop that follows the gyrator's load. The landed core keeps its tailed M1 until then.
 
 ## SBL load
 
