@@ -28,7 +28,7 @@ With EN low, a PMOS header opens the PMOS pair, the pair's bias and every bias o
 
 IREF is PTAT (20 uA at 27 C), as the bench's source supplies it. We keep it PTAT because the pair's start-up conductance then varies little with temperature. A constant reference would not raise the gyrator's reach at slow_cold, where M1's tail is limited by triode headroom and not by the reference (doc/failures.md, Tuning range).
 
-RANGE=1 switches the 0.8 pF range capacitors in through a 50 um NMOS. In the high range the off terminals are held at mid-rail through rhigh, and while EN is low or RANGE is high they are pulled to VSS.
+RANGE=1 switches the 0.8 pF range capacitors in through a 50 um NMOS. In the high range the off terminals are held at mid-rail through rhigh, and while EN is low or RANGE is high they are pulled to VSS. When either hold ends (RANGE falls, or EN rises in the high range), 10 kohm legs precharge the terminals to mid-rail for about 35 ns, and the switch stays on for the first 10 ns and opens over the next 10 ns, so it lets go of terminals that already sit at mid-rail.
 
 The 600 MHz setting is RANGE=0 at code 12, and bench/setting.inc holds it. Code 12 was the code nearest 600 MHz at tt on the schematic core (599.9 MHz in a hand run of pcg_top). On the extracted core codes 12 to 15 give 587.7 to 588.9 MHz, so code 15 is now the nearer one, and signoff/pending lists this until the tuning range is mended.
 
@@ -76,7 +76,7 @@ The swings and currents above are defined as follows:
 | cm_swing_pct | peak-to-peak of (PC + PC_B)/2 over VDD |
 | idd_disabled_ua, icc_disabled_ua | mean current drawn from VDD and from VCC, so a supply that sinks current reads negative |
 
-A RANGE change on the running generator (`make range-step`, outside CI, schematic core) settles its frequency within 50 ns in both directions, but after RANGE falls the switch terminals need 1.5 us to reach mid-rail and dip to -0.50 V meanwhile (doc/failures.md). The crossings (`make crossings`, extracted core) keep every row but the tuning range and the gyrator rows, and doc/crossings.md gives their figures.
+A RANGE change on the running generator (`make range-step`, outside CI, schematic core) settles its frequency within 30 ns in both directions. The off switch terminals stay above -0.09 V after EN rises, after RANGE falls and after a 20 ns pulse of RANGE, and they are within 10% of VDD of mid-rail within 10 ns, at every corner (`signoff sim steps/pcg_steps.toml range_step` at the four corners, doc/failures.md). The crossings (`make crossings`, extracted core) keep every row but the tuning range and the gyrator rows, and doc/crossings.md gives their figures.
 
 ## Simulation time
 
@@ -110,7 +110,7 @@ make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 70 CP
 make model      # compiles model/pcg_gen.va with OpenVAF into build/model (part of make all)
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (24 CPU minutes when its runs still took two threads each) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Three more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt through tools/ngrun (1,452 CPU seconds), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (24 CPU minutes when its runs still took two threads each) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Four more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt and slow_hot through steps/pcg_steps.toml (about 4.5 CPU minutes a corner), `make fixture` runs the lumped fixture bench/lumped.sp at the four corners (about 1 CPU minute a corner), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
@@ -122,9 +122,11 @@ The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds an
 |---|---|
 | cir/ | one subcircuit a file |
 | layout/ | the layout script of pcg_core and the script that draws its picture |
-| bench/ | the ngspice decks that signoff runs with their shared fixture (fixture.inc, data.inc, latches.inc, setting.inc), range_step.sp, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
+| bench/ | the ngspice decks that signoff runs with their shared fixture (fixture.inc, data.inc, latches.inc, setting.inc), range_step.sp and lumped.sp, which their own configurations run, and load_check.sp, a deck run by hand that measures the load of pcg_load on sinusoidal phases |
 | crossings/ | the crossing corners, outside CI |
 | plots/ | the configuration and the script that make the datasheet's pictures, outside CI |
+| steps/ | the configuration of the range step at the four corners, on the schematic core, outside CI |
+| fixture/ | the configuration of the lumped fixture, which runs the core cell by cell on an ideal load at the four corners, outside CI |
 | tools/ | ngrun, which runs a deck by hand at tt; merge_fingers.py, which merges the parallel fingers of the extracted core for simulation (`make extract`); phase_wiring.py, which sums the wiring capacitance of PC and PC_B |
 | rtl/ | pcg_bist in SystemVerilog |
 | flow/ | the OpenROAD flow script of pcg_bist, its configuration, constraints and the reader of its reports |

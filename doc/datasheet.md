@@ -83,7 +83,7 @@ With EN low a PMOS header opens the PMOS pair, every bias of the DAC and the cor
 
 ![Start-up from EN](pcg_startup.png)
 
-A RANGE change on the running generator settles its frequency within 50 ns in both directions (`make range-step`, schematic core, tt). After RANGE falls, or after EN rises in the high range, the off switch's terminals need about 1.5 us to rise from VSS to mid-rail through the bias divider, and their coupled swing reaches -0.50 V meanwhile.
+A RANGE change on the running generator settles its frequency within 30 ns in both directions. After RANGE falls, or after EN rises in the high range, the off switch's terminals are precharged to mid-rail and never go below -0.09 V (`make range-step` and the same bench at the four corners, schematic core).
 
 ## Model
 
