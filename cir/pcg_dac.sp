@@ -20,9 +20,12 @@ XMLF   NF IREF FOOT VSS sg13_lv_nmos w=4u l=1u ng=2 as=0.87p ad=0.58p ps=6.6u pd
 XMSF   FIXED EN NF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 
 * ENABLE FOOTER
-XMF    FOOT EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=3.5p ad=2.9p ps=24u pd=22u ; a few mV at 85 uA to keep the legs matched
+XMF    FOOT EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=3.5p ad=2.9p ps=24u pd=22u ; a few mV at full scale to keep the legs matched
 
 * PMOS OUTPUT MIRROR
+* IBIAS is (code + 2) units of 5 uA at 27 C by design, but the mirror loses some at the top codes. Into the gyrator's
+* diode on the lumped fixture it delivers, at codes 0, 12 and 15: 11.0, 67.4 and 79.3 uA at tt, 13.2, 70.3 and
+* 76.2 uA at slow_hot, 7.6, 47.3 and 55.8 uA at slow_cold, and 9.7, 61.1 and 72.6 uA at fast_cold.
 XMPD   DSUM DSUM VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
 XMPO   IBIAS DSUM VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=1.45p ad=1.16p ps=9.9u pd=9.2u
 XMPU   DSUM EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u ; pulls the mirror off when EN is low
