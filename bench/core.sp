@@ -17,6 +17,8 @@ pcg core: swing of the phases at the 600 MHz setting, with the extracted core
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 .include fixture.inc
+* The load's data inputs reach only gates, so without drivers they float to the inverters' trip point.
+.include data.inc
 
 .control
 save pc pc_b vdd

@@ -43,6 +43,8 @@ The cause common to all three is that M1's drains sit on the rail-to-rail phases
 - d_cosim maps the first node of each list to the most significant bit of the Verilog port. The first system deck listed the bits from the least significant end, so the reset and clock were exchanged.
 - The tuning and drift decks lost every measure of the earlier records, because each transient makes a new plot and a measure lives in the plot that was current. The tuning bench now keeps its results in vectors made before the first transient and destroys each record after measuring it.
 - A symmetric latch found metastable by the operating point stays there in a noiseless transient and draws crowbar current. bench/latches.inc gives every latch of the load a defined start.
+- bench/latches.inc first held one node of every boost latch at VDD. While disabled the latches sit on phases clamped at VSS, so the held nodes drove both phases to about 0.8 V through the latch PMOS and its well, and at slow_cold three of ten mismatch samples of the phase bench found no operating point without ngspice's transient fallback, which drops the .ic. Only the low node of each latch is now held, at VSS, on the side that the fixed data gives. Every phase sample at slow_cold then converges by gmin stepping, and the settling time there fell from 60 to 68 ns (samples 1 and 2) to 38 to 42 ns. With no latch held at all, sample 1 gives the same 42 ns and 180.02 degrees, so the held start no longer moves the record.
+- The core bench left DIN_A and DIN_B undriven. They reach only gates, so they floated to the trip point of the input inverters and the operating point at slow_cold needed the transient fallback. The bench now includes data.inc, and the swing at slow_cold stays at 100.65%.
 - ngspice's `let` reads `>` as an output redirect, so comparisons use `gt`. `meas` does not accept `v(pc,pc_b)`, so the difference is taken with `let`. Kit devices are subcircuits and need an X prefix.
 - The drift bench read drift_temp as met at slow_hot and slow_cold, where the generator does not start. Its records measured the ring-down that follows the release of the clamps. Drift and phase records now give a figure only while the swing stays above 70% of VDD from 100 ns to the end of the record.
 - The load check never printed p_vddd_uw and p_vcc_uw, because v(vddd) and v(vcc) were not saved and the power expressions failed.

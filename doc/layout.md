@@ -44,7 +44,7 @@ The script stops before writing the GDS when a device of a block is not drawn, w
 
 With the phase tracks in the same order in every row, PC carried 111.0 fF and PC_B 106.1 fF. The phase tracks below the NMOS pair therefore change places (SWAP in the script), which brings the sums within 0.3 fF of each other. The neighbours still differ by a few fF, since PC lies next to more of HEAD and PC_B next to more of VDD and VSS, but all three are at AC ground. After a change of the circuit, the sums should be compared again with tools/phase_wiring.py and the rows that swap chosen anew.
 
-The core bench simulates pcg_top with the extracted core and drops the pcg_core_wires estimate, because the extraction holds the core's own wiring. It runs for 200 ns and takes the swing over the last 30 ns, once it moves by less than 1% from the 30 ns before. With 300 ns records the swings were 93.1%, 82.9%, 100.6% and 92.0%, so the shorter record moves them by at most 0.1 point. The rebuilt core starts at every corner. At slow_cold the operating point converged only through ngspice's transient fallback, and the peak-to-peak swing there is slightly more than VDD.
+The core bench simulates pcg_top with the extracted core and drops the pcg_core_wires estimate, because the extraction holds the core's own wiring. It runs for 200 ns and takes the swing over the last 30 ns, once it moves by less than 1% from the 30 ns before. With 300 ns records the swings were 93.1%, 82.9%, 100.6% and 92.0%, so the shorter record moves them by at most 0.1 point. The rebuilt core starts at every corner. The peak-to-peak swing at slow_cold is slightly more than VDD.
 
 The run times on this machine were 0.5 s for `make layout` and 1.4 s for `signoff extract signoff/pcg_core.toml pcg_core`. In `signoff run signoff/pcg_core.toml -j 2`, DRC took 9 s, LVS 4 s, the extraction 4 s and the fault 2 s. The core bench, with its earlier 300 ns records, ran its four corners two at a time in 713 s, 292 to 380 s a corner, and the whole run used 1,351 CPU seconds. With 200 ns records it ran in 221 s of wall time in the whole `.ci/run` of bd605f4, 780 s added over the four corners while eight runs shared the cores, and 215 s at slow_cold alone on an idle machine (`signoff sim signoff/pcg_core.toml core --corner slow_cold`).
 
