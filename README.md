@@ -106,7 +106,7 @@ On a fresh machine:
 make system     # the system bench at tt: frequency, swing, power and bit errors
 make test       # the BIST self-check in Icarus, the figure readers' tests and the bench cases in tests/cases
 make logic      # the logic testbench and reset test (about 1 s)
-make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 70 CPU seconds)
+make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 80 CPU seconds)
 make model      # compiles model/pcg_gen.va with OpenVAF into build/model (part of make all)
 ```
 
