@@ -132,17 +132,23 @@ def width_of(model, w, l, fingers):
 # vertical columns, joined by vias wherever a track and a column of the same net cross.
 
 TRACKS = []   # (net, layer, y, x1, x2, width)
-COLUMNS = {}  # net: [[x, width, bottom, top]]
+COLUMNS = {}  # net: [[x, width, bottom, top, floor]], taking only the tracks at or above floor
 
 
 def track(net, y, x1, x2, name="Metal2", width=300, reach=True):
     # reach: stretched to the nearest column of its net
     x1, x2 = min(x1, x2), max(x1, x2)
-    if reach and COLUMNS.get(net):
-        x, half = min(((c[0], c[1] // 2) for c in COLUMNS[net]),
+    spots = [c for c in COLUMNS.get(net, []) if y >= c[4]]
+    if reach and spots:
+        x, half = min(((c[0], c[1] // 2) for c in spots),
                       key=lambda c: 0 if x1 <= c[0] <= x2 else min(abs(c[0] - x1), abs(c[0] - x2)))
         x1, x2 = min(x1, x - half - 100), max(x2, x + half + 100)
     TRACKS.append((net, name, y, x1, x2, width))
+
+
+def crosses(line, spot):
+    x, width, floor = spot[0], spot[1], spot[4]
+    return line[3] <= x - width // 2 and x + width // 2 <= line[4] and line[2] >= floor
 
 
 def finish_routing():
@@ -153,12 +159,12 @@ def finish_routing():
     for net, columns in COLUMNS.items():
         for spot in columns:
             x, width = spot[:2]
-            crossings = [t for t in TRACKS if t[0] == net and t[3] <= x - width // 2 and x + width // 2 <= t[4]]
+            crossings = [t for t in TRACKS if t[0] == net and crosses(t, spot)]
             if not crossings:
                 continue
             bottom = min(t[2] - t[5] // 2 for t in crossings) - 100
             top = max(t[2] + t[5] // 2 for t in crossings) + 100
-            spot[2:] = bottom, top
+            spot[2:4] = bottom, top
             rect("Metal3", x - width // 2, bottom, x + width // 2, top)
             for t in crossings:
                 via = "Via2" if t[1] == "Metal2" else "Via3"
@@ -171,7 +177,7 @@ def finish_routing():
         for t in TRACKS:
             if t[0] != net:
                 continue
-            crossed = {x for x, width, *_ in columns if t[3] <= x - width // 2 and x + width // 2 <= t[4]}
+            crossed = {spot[0] for spot in columns if crosses(t, spot)}
             if not crossed:
                 sys.exit(f"a track of {net} at {t[2] / 1000} um reaches no column")
             joined = [piece for piece in pieces if piece & crossed]
@@ -184,7 +190,7 @@ def finish_routing():
     # here before LVS.
     wires = [(net, name, db.Box(x1, y - width // 2, x2, y + width // 2)) for net, name, y, x1, x2, width in TRACKS]
     wires += [(net, "Metal3", db.Box(x - width // 2, low, x + width // 2, high))
-              for net, columns in COLUMNS.items() for x, width, low, high in columns if low is not None]
+              for net, columns in COLUMNS.items() for x, width, low, high, _ in columns if low is not None]
     wires += PIECES
     for i, (net, name, box) in enumerate(wires):
         for other, other_name, other_box in wires[i + 1:]:
@@ -206,8 +212,10 @@ def wire(net):
 class Row:
     """A line of MOS devices whose sources and drains go down to Metal2 tracks and whose gates go up."""
 
-    def __init__(self, gap=500, swap_phases=()):
+    def __init__(self, gap=500, swap_phases=(), share_below=(), share_above=()):
+        # share_below, share_above: groups of nets whose tracks lie apart, each group on one level
         self.items, self.gap, self.swap_phases = [], gap, swap_phases
+        self.share = [{net: group[0] for group in groups for net in group} for groups in (share_below, share_above)]
 
     def add(self, model, w, l, fingers, source, drain, gate, flip=False):
         self.items.append((model, w, l, fingers, source, drain, gate, flip))
@@ -220,13 +228,16 @@ class Row:
         return sum(width_of(*item[:4]) for item in self.items) + self.gap * (len(self.items) - 1)
 
     def levels(self):
-        below = list(dict.fromkeys(net for item in self.items for net in item[4:6]))
-        above = list(dict.fromkeys(item[6] for item in self.items))
+        below = list(dict.fromkeys(self.level_of(net, 0) for item in self.items for net in item[4:6]))
+        above = list(dict.fromkeys(self.level_of(item[6], 1) for item in self.items))
         for side, group in (("below", below), ("above", above)):
             if side in self.swap_phases and "PC" in group and "PC_B" in group:
                 i, j = group.index("PC"), group.index("PC_B")
                 group[i], group[j] = group[j], group[i]
         return below, above
+
+    def level_of(self, net, side):
+        return self.share[side].get(net, net)
 
     def depth(self):
         return 200 + sum(wire(net) + SPACE for net in self.levels()[0])
@@ -250,14 +261,14 @@ class Row:
             x = device.activ.right + self.gap
             for index, strip in enumerate(device.strips):
                 net = (source, drain)[(index + flip) % 2]
-                level = sd_level[below.index(net)]
+                level = sd_level[below.index(self.level_of(net, 0))]
                 centre_x = strip.center().x
                 rect("Metal1", strip.left, level - 145, strip.right, strip.bottom + 10)
                 rect("Metal1", centre_x - 105, level - 145, centre_x + 105, level + 145)
                 rect("Via1", centre_x - 95, level - 95, centre_x + 95, level + 95)
                 pins.setdefault((net, level), []).append(centre_x)
             centre_x = gate_strap(device)
-            level = gate_level[above.index(gate)]
+            level = gate_level[above.index(self.level_of(gate, 1))]
             top = device.activ.top
             rect("Metal1", centre_x - 105, top + 190, centre_x + 105, level + 145)
             rect("Via1", centre_x - 95, level - 95, centre_x + 95, level + 95)
@@ -335,7 +346,7 @@ def capacitor(device, net, x, y):
     PIECES.append((top_net, "TopMetal1", db.Box(x - 40, y - 40, x + w + 40, y + l + 40)))
 
     # BOTTOM PLATE
-    bx = nearest_column(bottom_net, x + w // 2)
+    bx = nearest_column(bottom_net, x + w // 2, y)
     if not x + 100 <= bx <= x + w - 100:
         sys.exit(f"no column of {bottom_net} runs under its capacitor's plate")
     vias("Via4", bx - 600, y + l // 2 - 600, bx + 600, y + l // 2 + 600)
@@ -343,7 +354,7 @@ def capacitor(device, net, x, y):
 
     # TOP PLATE
     # Straight down to a Metal5 pad below the plate where the column runs under it, else out sideways.
-    tx = nearest_column(top_net, x + w // 2)
+    tx = nearest_column(top_net, x + w // 2, y)
     if x + 350 + STRAP <= tx <= x + w - 350 - STRAP:
         ty = y - 600 - 1600 - STRAP
         strap = db.Box(tx - STRAP, ty - STRAP, tx + STRAP, y + l // 2)
@@ -360,8 +371,8 @@ def capacitor(device, net, x, y):
     PIECES.append((top_net, "Metal5", db.Box(tx - 600, ty - 600, tx + 600, ty + 600)))
 
 
-def nearest_column(net, x):
-    return min((c[0] for c in COLUMNS[net]), key=lambda c: abs(c - x))
+def nearest_column(net, x, y):
+    return min((c[0] for c in COLUMNS[net] if y >= c[4]), key=lambda c: abs(c - x))
 
 
 # BLOCKS
@@ -583,9 +594,25 @@ def pair(bottom):
     return top + 600
 
 
+# RANGE LOGIC LEVELS
+# Nets of the two halves of the logic rows share levels where their tracks lie apart. A group whose tracks meet
+# stops the script at the short check.
+SHARE = {
+    "NMOS": [("PRE_FOOT_A", "SWG_B", "HOLD_D2", "PRE_FOOT_B"), ("DELAY1", "SWG", "HOLD_D2B", "PRE_B"),
+             ("DELAY_IN", "DELAY2"), ("HOLD_D1", "PRE")],
+    "NMOS gates": [("DELAY1", "SWG_B", "DELAY2"), ("RANGE", "HOLD_D2"), ("HOLD_D1", "HOLD_D2B")],
+    "PMOS": [("PRE_TOP_A", "SWG_B", "HOLD_D2B", "PRE_TOP_B"), ("DELAY_IN", "SWG_MID", "HOLD_D2", "PRE_B"),
+             ("HOLD_D1", "PRE_MID"), ("SWG", "PRE")],
+    "PMOS gates": [("DELAY1", "DELAY2"), ("RANGE", "HOLD_D2"), ("HOLD_D1", "HOLD_D2B"), ("SWG_B", "PRE")]}
+
+
 def range_switch(bottom):
     devices, net = block_nets("xrange")
-    y = tap("ptap1", "VSS", bottom, -12000, 12000) + 300
+
+    def shared(key):
+        return [[net(name) for name in group] for group in SHARE[key]]
+
+    y = tap("ptap1", "VSS", bottom, -17000, 17000) + 300
 
     # FOOT AND HOLD LOGIC
     y = singles(devices, ("XN2", "XN5", "XN7", "XN6", "XN8"), net).draw(y) + 300
@@ -601,17 +628,57 @@ def range_switch(bottom):
     top = tap("ntap1", "VDD", y, -6000, 6000)
     nwell([row], 6000, well + row.depth() - 400, top)
 
+    # DELAY CAPACITORS
+    # Beside the rows, clear of the phase columns, each over a VSS column of its own.
+    left, right = mirrored(devices["XC3"], edge=12500)
+    capacitor(devices["XC3"], net, left, bottom + 840)
+    capacitor(devices["XC4"], net, right, bottom + 840)
+
+    # DELAY RESISTORS
+    # XR10's DELAY1 end reaches the DELAY1 column under XC3 on Metal4, across the core.
+    resistor(devices["XR9"], net, -25000, bottom + 1900, flip=True)
+    resistor(devices["XR10"], net, 24500, bottom + 1900)
+
     # CAPACITORS
     # Mirrored about the axis, each top plate reached from its phase column just below it.
     y = top + 4000
     left, right = mirrored(devices["XC1"])
     capacitor(devices["XC1"], net, left, y)
     capacitor(devices["XC2"], net, right, y)
+    plates = y
+
+    # PRECHARGE AND DELAY LOGIC
+    # Under the range capacitors, above the ends of the phase columns. XN9 and XP9 end their rows on the left and
+    # XN10 and XP10 on the right, and the nets of the two halves share levels.
+    y = tap("ptap1", "VSS", top + 1900, -13000, 13000) + 300
+    lower = Row(share_below=shared("NMOS"), share_above=shared("NMOS gates"))
+    for name in ("XN9", "XN21", "XN11", "XN12", "XN18", "XN19"):
+        lower.add(*single(devices[name], net))
+    lower.add(*single(devices["XN20"], net, flip=True))
+    for name in ("XN22", "XN13", "XN14", "XN16", "XN15", "XN17"):
+        lower.add(*single(devices[name], net))
+    y = lower.add(*single(devices["XN10"], net, flip=True)).draw(y) + 600
+    well = y
+    upper = Row(share_below=shared("PMOS"), share_above=shared("PMOS gates"))
+    for name in ("XP9", "XP11", "XP12", "XP18", "XP19", "XP20", "XP13", "XP14", "XP15", "XP16", "XP17"):
+        upper.add(*single(devices[name], net))
+    y = upper.add(*single(devices["XP10"], net, flip=True)).draw(y) + 600
+    logic = tap("ntap1", "VDD", y, -10000, 10000)
+    nwell([upper], 10000, well + upper.depth() - 400, logic)
+
+    # PRECHARGE LEGS
+    # Beside the logic, SW_A's on the left and SW_B's on the right. The inner legs sit higher, so that the outer
+    # legs' wires pass under their ends.
+    low = plates
+    resistor(devices["XR6"], net, -23000, low)
+    resistor(devices["XR5"], net, -21000, low + 1500, flip=True)
+    resistor(devices["XR7"], net, 20500, low + 1500, flip=True)
+    resistor(devices["XR8"], net, 22500, low)
 
     # TERMINAL BIAS
     # The four legs hang beside the core from the top of the capacitors, their MID ends at the top.
     # The inner legs sit higher, so that the outer legs' wires pass under their ends.
-    top = y + nm(devices["XC1"][2]["l"]) + 600
+    top = plates + nm(devices["XC1"][2]["l"]) + 600
     low = top - nm(devices["XR1"][2]["l"]) - 2000
     resistor(devices["XR1"], net, -LANE[1] - 500, low)
     resistor(devices["XR3"], net, -LANE[0] - 500, low + 1500, flip=True)
@@ -622,11 +689,14 @@ def range_switch(bottom):
 
 
 # TOP
-# Nets of different blocks may share a column's x, because their columns lie apart.
+# Nets of different blocks may share a column's x, because their columns lie apart. A third number is the
+# column's floor: the VSS columns under the delay capacitors take no track below the range block, so that the
+# gyrator's VSS tracks do not reach them.
 
 PLAN = {
     # whole core
-    "VSS": [(0, 1000), (-22000, 1000), (22000, 1000)], "VDD": [(-12000, 1000), (12000, 1000)],
+    "VSS": [(0, 1000), (-22000, 1000), (22000, 1000), (-15800, 1000, 142000), (15800, 1000, 142000)],
+    "VDD": [(-12000, 1000), (12000, 1000)],
     "PC": [(-3000, 1200)], "PC_B": [(3000, 1200)], "EN": [(-17000, 300)],
     # gyrator
     "xgyrator.TAIL1": [(-1600, 1000), (1600, 1000)], "xgyrator.TAIL2": [(-4400, 300), (4400, 300)],
@@ -646,12 +716,19 @@ PLAN = {
     "RANGE": [(-13400, 300)], "xrange.SW_A": [(-19400, 300)], "xrange.SW_B": [(19400, 300)],
     "xrange.TOP": [(-20600, 300)], "xrange.FOOT": [(20600, 300)], "xrange.HOLD": [(-10400, 300)],
     "xrange.EN_B": [(-14600, 300)], "xrange.RUN": [(14600, 300)],
-    "xrange.MID": [(-LANE[0] - 1000, 300), (LANE[0] + 1000, 300)]}
+    "xrange.MID": [(-LANE[0] - 1000, 300), (LANE[0] + 1000, 300)],
+    # range precharge and delay
+    "xrange.SWG": [(-5600, 300)], "xrange.SWG_B": [(-4400, 300)], "xrange.HOLD_D1": [(-6800, 300)],
+    "xrange.DELAY_IN": [(-8000, 300)], "xrange.DELAY1": [(-18200, 300)], "xrange.DELAY2": [(18200, 300)],
+    "xrange.HOLD_D2": [(4400, 300)], "xrange.HOLD_D2B": [(5600, 300)], "xrange.PRE": [(6800, 300)],
+    "xrange.PRE_B": [(8000, 300)],
+    "xrange.PRE_FOOT_A": [(-15800, 300)], "xrange.PRE_FOOT_B": [(15800, 300)],
+    "xrange.PRE_TOP_A": [(-17000, 300)], "xrange.PRE_TOP_B": [(17000, 300)]}
 PORTS = CORE["pcg_core"][0]
 
 if __name__ == "__main__":
     for net, spots in PLAN.items():
-        COLUMNS[net] = [[x, width, None, None] for x, width in spots]
+        COLUMNS[net] = [[x, width, None, None, floor[0] if floor else -10**9] for x, width, *floor in spots]
     y = 0
     y = gyrator(y)
     y = detect(y)
@@ -662,7 +739,7 @@ if __name__ == "__main__":
             sys.exit(f"not drawn: {', '.join(sorted(set(parts) - parts.drawn))}")
     finish_routing()
     for net in PORTS:
-        x, width, low, high = COLUMNS[net][0]
+        x, width, low, high, _ = COLUMNS[net][0]
         label(net, "Metal3", x - width // 2, low, x + width // 2, low + 1000)
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "layout" / "pcg_core.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
