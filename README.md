@@ -30,36 +30,36 @@ IREF is PTAT (20 uA at 27 C), as the bench's source supplies it. We keep it PTAT
 
 RANGE=1 switches the 0.8 pF range capacitors in through a 50 um NMOS. In the high range the off terminals are held at mid-rail through rhigh, and while EN is low or RANGE is high they are pulled to VSS. When either hold ends (RANGE falls, or EN rises in the high range), 10 kohm legs precharge the terminals to mid-rail for about 35 ns, and the switch stays on for the first 10 ns and opens over the next 10 ns, so it lets go of terminals that already sit at mid-rail.
 
-The 600 MHz setting is RANGE=0 at code 12, and bench/setting.inc holds it. Code 12 was the code nearest 600 MHz at tt on the schematic core (599.9 MHz in a hand run of pcg_top). On the extracted core codes 12 to 15 give 587.7 to 588.9 MHz, so code 15 is now the nearer one, and signoff/pending lists this until the tuning range is mended.
+The 600 MHz setting is RANGE=0 at code 12, and bench/setting.inc holds it. Code 12 was the code nearest 600 MHz at tt on the schematic core (599.9 MHz in a hand run of pcg_top). On the extracted core code 12 gives 587.4 MHz (system bench) and code 15 588.1 MHz (tuning bench), so code 15 is now the nearer one, and signoff/pending lists this until the tuning range is mended.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. Rows still missed are listed in signoff/pending, which CI prints.
+Every figure below comes from one whole `.ci/run` on a clean clone of 6fff7e0 with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. Rows still missed are listed in signoff/pending, which CI prints.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|
 | bit_errors at the 600 MHz setting | 0 | 0 | 0 | 0 | system |
-| frequency at the 600 MHz setting (MHz) | 588.0 | 547.0 | 532.3 | 629.5 | system |
-| total supply power (mW) | 4.57 | 2.92 | 1.64 | 8.13 | system |
-| generator power (mW) | 4.48 | 2.85 | 1.57 | 7.99 | system |
-| setup margin at the conversion inputs A, B (ps) | 520, 651 | 397, 597 | 428, 513 | 562, 679 | system |
-| EN to a settled swing, checker released at 75 ns (ns) | 62 | 66 | 62 | 48 | system |
-| high range, codes 0 and 15 (MHz) | 561.9, 588.9 | 540.2, 547.9 | 531.3, 533.2 | 579.0, 632.4 | tuning |
-| low range, codes 0 and 15 (MHz) | 528.3, 554.3 | 507.4, 515.2 | 499.4, 501.4 | 546.0, 596.3 | tuning |
-| overlap of the ranges (MHz) | -7.6 | -25.0 | -29.9 | 17.3 | tuning |
+| frequency at the 600 MHz setting (MHz) | 587.4 | 546.9 | 532.2 | 628.7 | system |
+| total supply power (mW) | 4.58 | 2.94 | 1.66 | 8.13 | system |
+| generator power (mW) | 4.49 | 2.87 | 1.60 | 8.00 | system |
+| setup margin at the conversion inputs A, B (ps) | 522, 656 | 394, 596 | 427, 509 | 565, 679 | system |
+| EN to a settled swing, checker released at 75 ns (ns) | 56 | 58 | 48 | 48 | system |
+| high range, codes 0 and 15 (MHz) | 561.2, 588.1 | 539.5, 547.2 | 530.7, 532.7 | 578.1, 631.5 | tuning |
+| low range, codes 0 and 15 (MHz) | 528.4, 554.3 | 507.4, 515.2 | 499.5, 501.5 | 545.9, 596.3 | tuning |
+| overlap of the ranges (MHz) | -6.9 | -24.4 | -29.2 | 18.1 | tuning |
 | least swing of PC and PC_B over VDD (%) | 91.0 | 78.2 | 98.5 | 90.6 | tuning |
 | largest common-mode swing (%) | 6.4 | 4.2 | 3.5 | 7.1 | tuning |
-| start-up from EN to 90% of the final swing (ns) | 32 | 60 | 66 | 14 | tuning |
-| restart after EN low for 50 ns (ns) | 20 | 38 | 32 | 14 | tuning |
-| VDD current 40 to 50 ns after EN falls (uA) | 0.08 | 0.31 | 0.13 | 0.04 | tuning |
-| VDD current with EN low at power-up (uA) | 9.6 | 9.0 | 8.8 | 6.0 | tuning |
-| PC to PC_B phase, 10 mismatch samples (deg) | 179.5 to 180.0 | 180.4 to 180.8 | 179.8 to 180.4 | 179.0 to 179.6 | phase |
-| frequency shift over temperature, supply (%) | 1.6, 2.2 | 1.7, 2.1 | 1.7, 2.0 | 2.0, 1.8 | drift |
+| start-up from EN to 90% of the final swing (ns) | 28 | 50 | 46 | 14 | tuning |
+| restart after EN low for 50 ns (ns) | 24 | 46 | 40 | 14 | tuning |
+| VDD current 40 to 50 ns after EN falls (uA) | 0.08 | 0.32 | 0.11 | 0.05 | tuning |
+| VDD current with EN low at power-up (uA) | 0.010 | 0.082 | 0.0003 | 0.017 | tuning |
+| PC to PC_B phase, 10 mismatch samples (deg) | 179.6 to 180.2 | 180.2 to 180.7 | 180.0 to 180.3 | 179.2 to 179.9 | phase |
+| frequency shift over temperature, supply (%) | 1.6, 2.1 | 1.7, 2.0 | 1.7, 1.9 | 2.0, 1.8 | drift |
 | start-up margin, pairs' conductance over the rest of the tank's loss | 3.33 | 2.10 | 3.49 | 4.93 | startup |
 | net conductance at the DC point, worst setting (mS) | -3.16 | -2.11 | -2.71 | -3.84 | startup |
-| large-signal x at codes 0 and 15 (probe gyrator) | 0.059, 0.190 | 0.070, 0.114 | 0.027, 0.041 | 0.041, 0.277 | gyrator |
+| large-signal x at codes 0 and 15 (probe gyrator) | 0.059, 0.190 | 0.070, 0.114 | 0.027, 0.041 | 0.040, 0.277 | gyrator |
 | least differential, common-mode conductance of the gyrator (uS) | 216, -4181 | 115, -1968 | 29, -818 | 261, -6110 | gyrator |
-| largest frequency error of the Verilog-A model over both ranges and 16 codes (%) | 0.259 | 0.304 | 0.169 | 0.442 | model |
+| largest frequency error of the Verilog-A model over both ranges and 16 codes (%) | 0.270 | 0.312 | 0.121 | 0.428 | model |
 
 The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 271 cells on 5,492 um², a worst setup slack of 0.042 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.245 ns (slow) and 0.086 ns (fast), and no routing violation (`bash flow/run.sh`).
 

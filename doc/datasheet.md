@@ -52,22 +52,22 @@ The 600 MHz setting is RANGE=0 at code 12.
 
 | parameter | condition | min | typ (tt) | max | unit | bench |
 |---|---|---|---|---|---|---|
-| frequency | 600 MHz setting | 532.3 (slow_cold) | 588.0 | 629.5 (fast_cold) | MHz | system |
-| high range | RANGE=0, codes 0 to 15 | 531.3 | 561.9 to 588.9 | 632.4 | MHz | tuning |
-| low range | RANGE=1, codes 0 to 15 | 499.4 | 528.3 to 554.3 | 596.3 | MHz | tuning |
+| frequency | 600 MHz setting | 532.2 (slow_cold) | 587.4 | 628.7 (fast_cold) | MHz | system |
+| high range | RANGE=0, codes 0 to 15 | 530.7 | 561.2 to 588.1 | 631.5 | MHz | tuning |
+| low range | RANGE=1, codes 0 to 15 | 499.5 | 528.4 to 554.3 | 596.3 | MHz | tuning |
 | swing of each phase over VDD | codes 0 and 15, both ranges | 78.2 (slow_hot) | 91.0 | 98.5 | % | tuning |
-| phase of PC_B against PC | 600 MHz setting, 10 mismatch samples | 179.0 | 179.5 to 180.0 | 180.8 | deg | phase |
-| start-up, EN to 90% of the final swing | codes 0 and 15, both ranges | 14 | 32 | 66 | ns | tuning |
-| restart after EN low for 50 ns | 600 MHz setting | 14 | 20 | 38 | ns | tuning |
-| frequency shift, -40 to 125 C | 600 MHz setting, from 27 C | 1.63 | 1.63 | 1.98 | % | drift |
-| frequency shift, 1.08 to 1.32 V | 600 MHz setting, from 1.2 V | 1.85 | 2.17 | 2.17 | % | drift |
-| total supply power | 600 MHz setting, load on a fixed pattern | 1.64 (slow_cold) | 4.57 | 8.13 (fast_cold) | mW | system |
-| generator power | same | 1.57 | 4.48 | 7.99 | mW | system |
-| VDD current, disabled | 40 to 50 ns after EN falls | 0.04 | 0.08 | 0.31 | uA | tuning |
+| phase of PC_B against PC | 600 MHz setting, 10 mismatch samples | 179.2 | 179.6 to 180.2 | 180.7 | deg | phase |
+| start-up, EN to 90% of the final swing | codes 0 and 15, both ranges | 14 | 28 | 50 | ns | tuning |
+| restart after EN low for 50 ns | 600 MHz setting | 14 | 24 | 46 | ns | tuning |
+| frequency shift, -40 to 125 C | 600 MHz setting, from 27 C | 1.64 | 1.64 | 1.97 | % | drift |
+| frequency shift, 1.08 to 1.32 V | 600 MHz setting, from 1.2 V | 1.84 | 2.12 | 2.12 | % | drift |
+| total supply power | 600 MHz setting, load on a fixed pattern | 1.66 (slow_cold) | 4.58 | 8.13 (fast_cold) | mW | system |
+| generator power | same | 1.60 | 4.49 | 8.00 | mW | system |
+| VDD current, disabled | 40 to 50 ns after EN falls | 0.05 | 0.08 | 0.32 | uA | tuning |
 | start-up margin | pairs' conductance over the rest of the tank's loss, 32 settings | 2.10 (slow_hot) | 3.33 | 4.93 | | startup |
 | bit errors of the SBL load | 64 bits, 600 MHz setting | 0 | 0 | 0 | | system |
 
-Power is specified at tt only. At fast_cold the 600 MHz setting runs at 629.5 MHz and 1.32 V, so it draws 8.13 mW.
+Power is specified at tt only. At fast_cold the 600 MHz setting runs at 628.7 MHz and 1.32 V, so it draws 8.13 mW.
 
 ![Settled phases](pcg_phases.png)
 
@@ -79,7 +79,7 @@ The gyrator's reach compresses with code. At tt the high range moves from 561.7 
 
 ## Enable and range changes
 
-With EN low a PMOS header opens the PMOS pair, every bias of the DAC and the core is pulled low, and NMOS clamps hold both phases at VSS, so the load is unpowered and the coil carries no current. When EN rises PC is released two gate delays before PC_B, so every start has the same sign. The swing reaches 90% of its final value within 66 ns at every corner, and the phases settle within 5% of their final swing within 72 ns.
+With EN low a PMOS header opens the PMOS pair, every bias of the DAC and the core is pulled low, and NMOS clamps hold both phases at VSS, so the load is unpowered and the coil carries no current. When EN rises PC is released two gate delays before PC_B, so every start has the same sign. The swing reaches 90% of its final value within 50 ns at every corner, and the phases settle within 5% of their final swing within 66 ns.
 
 ![Start-up from EN](pcg_startup.png)
 
@@ -99,7 +99,7 @@ pcg_bist sends PRBS7 through both SBL chains of the load, chain A launched on CL
 
 - Amplitude and phase noise, because ngspice's transient is noiseless and no periodic noise analysis was run.
 - The tuning range of the specification. The high range reaches 640 MHz at no corner and the ranges overlap only at fast_cold, so 560 to 640 MHz is not covered at tt, slow_hot and slow_cold.
-- The stretch target of 3.0 mW for the generator, which measures 4.48 mW at tt.
+- The stretch target of 3.0 mW for the generator, which measures 4.49 mW at tt.
 
 ## Open rows
 
@@ -107,7 +107,7 @@ signoff/pending lists every row still missed, with its best figure. In short:
 
 | row | best figure | cause |
 |---|---|---|
-| highest frequency of the high range, at least 640 MHz | 632.4 MHz at fast_cold, 533.2 MHz at slow_cold | the gyrator's M1 tail is pinned near the phase trough |
-| overlap of the ranges, at least 10 MHz | 17.3 MHz at fast_cold, -29.9 MHz at slow_cold | follows the high range |
+| highest frequency of the high range, at least 640 MHz | 631.5 MHz at fast_cold, 532.7 MHz at slow_cold | the gyrator's M1 tail is pinned near the phase trough, and an M1 on VSS was cut off by the trough in three attempts |
+| overlap of the ranges, at least 10 MHz | 18.1 MHz at fast_cold, -29.2 MHz at slow_cold | follows the high range |
 | gyrator's common-mode conductance, at least 0 | -818 uS at slow_cold | a common-mode rise lowers M1's current |
-| gyrator probe against the tank, within 10% | 15.1% at fast_cold | the probe is the schematic gyrator, the tank's core is extracted |
+| gyrator probe against the tank, within 10% | 14.2% at slow_hot | the probe is the schematic gyrator, the tank's core is extracted |
