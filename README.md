@@ -80,21 +80,21 @@ A RANGE change on the running generator (`make range-step`, outside CI, schemati
 
 ## Simulation time
 
-Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The whole `.ci/run` on a clean clone of bd605f4 took 36.2 minutes of wall time and 165.4 CPU minutes on 8 cores (`time`, user time of every process, and 0.5 minutes of system time), inside the 200 CPU minutes that a 2-core machine allows. A later whole run on a clean clone of e15e03c, whose changes since bd605f4 are documents only, took 35.5 minutes of wall time and 162.4 CPU minutes (0.9 minutes of system time), ended the same way and gave the same figures. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in that run, from the times of its run folder's files, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time, except the model bench's: it runs up to three one-thread ngspice processes at once in its folder, and the CPU time that it prints is given below.
+Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The whole `.ci/run` on a clean clone of e15e03c took 35.5 minutes of wall time and 162.4 CPU minutes on 8 cores (`time`, user time of every process). The whole run on a clean clone of 6fff7e0, with the range precharge drawn, took 60.4 minutes of wall time and 269.0 CPU minutes of user time (1.3 minutes of system time), over the 200 CPU minutes that a 2-core machine allows, and signoff/pending lists it (ci_time). Pairs of single runs side by side on an otherwise idle machine put the redrawn core 13 to 25% above the last one (tuning at fast_cold 528 against 468 s, drift at tt 316 against 253 s, phase at tt without mismatch 46 against 39 s), which alone brings the run to about 200 CPU minutes, so the rest of the rise in the whole run was not found. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in the whole run of 6fff7e0, from the times of its run folder's files, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time, except the model bench's: it runs up to three one-thread ngspice processes at once in its folder, and the CPU time that it prints is given below.
 
 | bench | simulated a corner | runs | sum of run times |
 |---|---|---|---|
-| tuning | 4 records of 230 ns and one of 250 ns | 4 | 1,291 s |
-| phase | 10 samples of 125 ns | 40 | 1,369 s |
-| drift | 6 records of 125 ns | 4 | 825 s |
-| system | 175 ns with the BIST in Icarus | 4 | 420 s |
-| gyrator | AC sweeps and two records of 140 ns | 4 | 755 s |
-| startup | operating point and AC at 32 settings | 4 | 325 s |
-| model | two transistor records and one block record of 540 ns, AC runs and two model records | 4 | 1,541 s |
+| tuning | 4 records of 230 ns and one of 250 ns | 4 | 2,402 s |
+| phase | 10 samples of 125 ns | 40 | 2,558 s |
+| drift | 6 records of 125 ns | 4 | 1,310 s |
+| system | 175 ns with the BIST in Icarus | 4 | 659 s |
+| gyrator | AC sweeps and two records of 140 ns | 4 | 1,189 s |
+| startup | operating point and AC at 32 settings | 4 | 446 s |
+| model | two transistor records and one block record of 540 ns, AC runs and two model records | 4 | 2,527 s |
 | logic | three Icarus runs, no corner | 1 | under 1 s |
 | flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 102 s |
 
-The planted faults reran the model bench at four corners (1,280 s of wall time, 1,891 CPU seconds as it printed them), the start-up bench at four corners (252 s) and the logic bench once (under 1 s). The core's own configuration took 221 s of wall time, nearly all of it the core bench on Magic's netlist, four records of 200 ns (780 s added over the runs). The model bench printed 502, 422, 439 and 568 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold, which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
+The planted faults (model bench, start-up bench and logic bench) took 1,072 s of wall time together, and the core's own configuration about 7.5 minutes in a run of `signoff run signoff/pcg_core.toml -j 4` alone. The model bench printed 840, 720, 715 and 835 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold (502, 422, 439 and 568 in the run of e15e03c), which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
 ## Running
 
