@@ -135,10 +135,14 @@ TRACKS = []   # (net, layer, y, x1, x2, width)
 COLUMNS = {}  # net: [[x, width, bottom, top, floor]], taking only the tracks at or above floor
 
 
+def columns_at(net, y):
+    return [c for c in COLUMNS.get(net, []) if y >= c[4]]
+
+
 def track(net, y, x1, x2, name="Metal2", width=300, reach=True):
     # reach: stretched to the nearest column of its net
     x1, x2 = min(x1, x2), max(x1, x2)
-    spots = [c for c in COLUMNS.get(net, []) if y >= c[4]]
+    spots = columns_at(net, y)
     if reach and spots:
         x, half = min(((c[0], c[1] // 2) for c in spots),
                       key=lambda c: 0 if x1 <= c[0] <= x2 else min(abs(c[0] - x1), abs(c[0] - x2)))
@@ -372,7 +376,7 @@ def capacitor(device, net, x, y):
 
 
 def nearest_column(net, x, y):
-    return min((c[0] for c in COLUMNS[net] if y >= c[4]), key=lambda c: abs(c - x))
+    return min((c[0] for c in columns_at(net, y)), key=lambda c: abs(c - x))
 
 
 # BLOCKS
