@@ -106,6 +106,9 @@ while s lt 4
   end
   let freq_final[s] = final_freq
   let terminal_final[s] = final_level
+  if freq_settle[s] ge 10n*(windows - 2) or terminal_settle[s] ge 10n*(windows - 2)
+    echo "event $&s settled less than 20 ns before the next, so its final values may still move"
+  end
   let s = s + 1
 end
 
