@@ -1,7 +1,7 @@
 pcg system: PRBS7 through both SBL chains on the generated clocks, with power at the 600 MHz setting
 
 .param vdd=1.2 vcc=0.4
-.param ten=10n trst=70n
+.param ten=10n trst=85n
 .csparam enable_at={ten}
 .include setting.inc
 .option method=gear reltol=1e-4

@@ -78,6 +78,6 @@ The 27 C run repeats the tt row above with the same figures. Its CPU time is hig
 
 ## Planted fault
 
-tests/faults/dac_leg_weights.patch gives the DAC legs of CODE0 and CODE3 each other's widths, so CODE0 adds eight units of bias and CODE3 one. The transistors follow, while the model keeps its binary DAC, and the [[fault]] entry of signoff/pcg.toml expects the model row to fail.
+tests/faults/dac_leg_weights.patch gives the DAC legs of CODE0 and CODE3 each other's widths, so CODE0 adds eight units of bias and CODE3 one. The transistors follow, while the model keeps its binary DAC.
 
-With the patch applied to a copy of the project, `signoff sim signoff/pcg.toml model --corner tt` there gives freq_error_pct = 2.055, which misses the row. The largest errors are at code 0 (2.04% high range, 2.05% low range) and code 8 (1.68%, 1.66%). The margin is small for two reasons. The bench's least-squares line through the scrambled biases absorbs part of the fault (12.9 uA and 4.54 uA a code without it, 32.5 uA and 1.93 uA with it). The shared record also jumps by up to seven units of bias between neighbouring codes, so neither the transistors nor the block run settle, and their contrast is smaller than between records held at each code.
+With the patch applied to a copy of the project, `signoff sim signoff/pcg.toml model --corner tt` there gives freq_error_pct = 2.054, which misses the row by 0.05%. The largest errors are at code 0 (2.02% high range, 2.05% low range) and code 8 (1.65%). The margin is small for two reasons. The bench's least-squares line through the scrambled biases absorbs part of the fault, and the shared record jumps by up to seven units of bias between neighbouring codes, so neither the transistors nor the block run settle, and their contrast is smaller than between records held at each code. Since a fault reruns its row at every corner, and the model bench costs about 52 CPU minutes over four corners, the [[fault]] entry of signoff/pcg.toml expects the DAC bench's row dac_monotonic to fail instead: the patch drops IBIAS by about 13 mean steps from code 7 to code 8 at every corner.
