@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl model test system logic flow signoff layout extract picture plots range-step fixture crossings tuning-curve clean
+.PHONY: all rtl model test system logic flow signoff layout extract picture plots range-step fixture bound class-b crossings tuning-curve clean
 
 all: rtl layout extract model
 
@@ -64,6 +64,13 @@ range-step:
 # The core on the lumped fixture at the four corners
 fixture:
 	signoff sim fixture/pcg_fixture.toml lumped --corner tt,slow_hot,slow_cold,fast_cold -j $(JOBS) --out $(BUILD)/fixture
+
+# An M1 on VSS with an ideal quadrature drive, and the class-B candidate with its ramp drive, on the same fixture
+bound:
+	signoff sim fixture/pcg_fixture.toml bound --corner tt,slow_hot,slow_cold,fast_cold --at gain=2.0m,2.5m,3.0m -j $(JOBS) --out $(BUILD)/bound
+
+class-b:
+	signoff sim fixture/pcg_fixture.toml class_b --corner tt,slow_hot,slow_cold,fast_cold --at ibias=20u,70u,85u --at feed=0,1 -j $(JOBS) --out $(BUILD)/class_b
 
 # The model bench at tt at three temperatures, drawn with its transistor points.
 tuning-curve: rtl layout extract model
