@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +238,9 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - X5
      - The stability rows are AC at the DC point, where a class-B M1 is nearly off and an amplitude loop is open.
      - serious
-     - A bench that kicks the running generator with a common-mode current step and a differential amplitude step at codes 0 and 15 in both ranges, with decay times as rows. It comes with the class-B core and its loops.
-     - The stability rows, once built.
-     - pending, not built
+     - The tuning bench kicks the running generator after its measuring windows, at codes 0 and 15 in both ranges: 400 uA into each phase through 1 Mohm Norton sources, then a 400 ohm load across the tank for about 2 ns, which takes 15 to 35% off the swing.
+     - Rows kick_common and kick_amplitude (at most 40 ns), and the case tests/cases/tuning/en_low.sed, which must print neither. A class-B core must pass the same rows.
+     - built
    * - X6
      - On the extracted core the 600 MHz setting runs at 588.0 MHz at tt, and after RANGE falls or EN rises in the high range the switch terminals take 1.5 us to leave VSS and dip to -0.50 V meanwhile.
      - serious
@@ -271,3 +271,57 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The settle time is now judged against mid-rail within 10% of VDD.
      - ``make range-step``.
      - built
+   * - Y1
+     - The three class-B attempts drove M1 from X through a coupling capacitor biased near threshold and reached x of 0.11 to 0.14 at slow_cold, while an M1 of 100 um a side on VSS with an ideal quadrature gate drive reaches 647 MHz at a 1.0 V gate peak there. The attempts were limited by their drive, not by M1.
+     - serious
+     - X becomes a current-defined ramp from the PMOS mirror loads and M2, peaking as its phase crosses mid-rail. The closing analysis of the class-B attempts is corrected.
+     - fixture/bound.sp at the four corners, and fixture/class_b.sp and fixture/class_b2.sp, four attempts of the ramp drive (doc/failures.md, The bound of an M1 on VSS and The ramp drive on the lumped fixture); range_high and range_overlap on the extracted core.
+     - bound recorded; the fourth drive reaches the slow corners on the fixture but misses the tt power; range_high pending
+   * - Y2
+     - With the drive mended, the landed 56 um PMOS pair cannot supply M1's mean current at mid-rail, and the swing falls to 65% at slow_cold.
+     - serious
+     - A pull-up sized with M1 on the fixture. Tried: 28 and 56 um more PMOS on VDD, and 56 um on a mirror of the load bias that grows with the code.
+     - fixture/class_b.sp, attempt 3: 693.4 MHz at 79.0% swing at slow_hot with 56 um more on VDD, but 8.5 to 9.3 mW at tt above 630 MHz; fixture/class_b2.sp, attempt 4: 76.5% at slow_hot with 36 um more on VDD, which drives tt to 104% swing and 5.76 mW; the swing row on the extracted core.
+     - pending
+   * - Y3
+     - With M1 and M2 on VSS, a collapse of the swing lifts both X nodes, M1 holds both phases at VSS and M2 loses its drive, a stable state.
+     - serious
+     - The swing detector gates the X loads, and M2 is a differential pair on one foot of more than twice the load current, so a collapse drains both X nodes while the foot is saturated.
+     - fixture/class_b.sp: the latch came back at slow_hot with the mirror pull-up (a relaxation with a 30 ns collapse), at fast_cold and at tt with 5 to 15 uA of bias. fixture/class_b2.sp couples M1's gates from X through cap_cmim with a restored floor and clamps X's common mode, and runs at every corner at 8 and 65 uA, with one self-recovering collapse during start-up at the slow corners. The kick rows and the restart row, once a class-B core is built.
+     - open, not built
+   * - Y4
+     - The whole run of the landed sources used 269 CPU minutes, against 200.
+     - serious
+     - The DAC-leg fault is aimed at a short DAC bench instead of the model bench, and the kicks share the tuning bench's records.
+     - The README's time of the whole run on a clean clone.
+     - see signoff/pending, ci_time
+   * - Z1
+     - A real X is not the bound's clipped sine. At the same peak a triangle gives 2.2 to 3.9% less, so a ratio to the bound would accept a core that misses 650 MHz.
+     - serious
+     - The fixture's acceptance is the range margin itself: high range code 15 at least 650 MHz at 75% swing at both slow corners.
+     - fixture/class_b.sp prints the frequency, X's top and bottom and the time of M1A's gate peak after PC's falling crossing.
+     - printed, not met
+   * - Z2
+     - A PTAT X current moved a ramp drive by +11.5% and -5.2% about 27 C at a fixed code.
+     - serious
+     - The X current must be temperature-flat or lean against M1's threshold, with its law stated in the datasheet.
+     - The drift rows, and the fixture at -40, 27 and 125 C at the 600 MHz code.
+     - not built, since no drive passed the fixture's first gate
+   * - Z3
+     - The power budget left out the drive, 0.5 to 0.75 mW at tt.
+     - serious
+     - The X stage has its own supply source on the fixture, and the 600 MHz setting's total includes it.
+     - fixture/class_b.sp and class_b2.sp, x_stage_mw: 0.47 to 0.54 mW at the tt points nearest 600 MHz, 0.4 to 2.0 mW over the attempts. The power row at tt, once built.
+     - measured, not built
+   * - Z4
+     - The DAC-leg fault reran the model bench at every corner, about 52 CPU minutes.
+     - serious
+     - The fault is aimed at the DAC bench, whose row dac_monotonic holds the least step of IBIAS from one code to the next.
+     - signoff/pcg.toml, the fault on tests/faults/dac_leg_weights.patch, and the README's CPU time.
+     - built
+   * - Z5
+     - The widths of M1 and the pull-up rested on the bound, which pays nothing for the drive.
+     - serious
+     - The fixed point is iterated on the fixture with the real X stage at tt and both slow corners together.
+     - fixture/class_b.sp and class_b2.sp, attempts 2 to 4: no state met the slow corners and the tt power together (doc/failures.md).
+     - pending

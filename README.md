@@ -65,7 +65,7 @@ The logic runs once, with no process corner (doc/logic.md). The testbench around
 
 The drawn core passes DRC and LVS and swings 93.1%, 83.0%, 100.7% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
 
-What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
+What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). On the lumped fixture an M1 of 100 um a side on VSS reaches 647 MHz at slow_cold and 670 MHz at slow_hot when an ideal quadrature source drives its gates to about 1.0 V (`make bound`), so the drive sets the limit. Four attempts at a current-defined ramp drive from PMOS mirror loads and M2 followed (`make class-b` and fixture/class_b2.sp). The fourth couples M1's gates from X with a restored floor and reaches 677.9 MHz at slow_cold and 652.9 MHz at slow_hot at 83 and 76.5% swing without a latch, but with the pull-up that slow_hot needs its 600 MHz setting at tt costs 5.76 mW on the fixture, so the landed core keeps its tailed gyrator until the pull-up follows the amplitude. The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
 
 The swings and currents above are defined as follows:
 
@@ -75,6 +75,9 @@ The swings and currents above are defined as follows:
 | diff_swing_pct, settle_ns | half the peak-to-peak of PC - PC_B over VDD, which equals the swing of each phase when they are complementary |
 | cm_swing_pct | peak-to-peak of (PC + PC_B)/2 over VDD |
 | idd_disabled_ua, icc_disabled_ua | mean current drawn from VDD and from VCC, so a supply that sinks current reads negative |
+| kick_common_ns | time from a 400 uA step into each phase of the running generator to the end of the last one-period mean of (PC + PC_B)/2 more than 10% of the step's shift from its settled value |
+| kick_amplitude_ns | time from a 400 ohm load across the tank for about 2 ns to the end of the last one-period peak-to-peak of PC - PC_B more than 5% from its value before the load |
+| least_step_lsb | least rise of IBIAS from one code to the next into the gyrator's bias diode, over the mean step |
 
 A RANGE change on the running generator (`make range-step`, outside CI, schematic core) settles its frequency within 30 ns in both directions. The off switch terminals stay above -0.09 V after EN rises, after RANGE falls and after a 20 ns pulse of RANGE, and they are within 10% of VDD of mid-rail within 10 ns, at every corner (`signoff sim steps/pcg_steps.toml range_step` at the four corners, doc/failures.md). The crossings (`make crossings`, extracted core) keep every row but the tuning range and the gyrator rows, and doc/crossings.md gives their figures.
 
@@ -110,7 +113,7 @@ make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 80 CP
 make model      # compiles model/pcg_gen.va with OpenVAF into build/model (part of make all)
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (24 CPU minutes when its runs still took two threads each) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Four more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt and slow_hot through steps/pcg_steps.toml (about 4.5 CPU minutes a corner), `make fixture` runs the lumped fixture bench/lumped.sp at the four corners (about 1 CPU minute a corner), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (24 CPU minutes when its runs still took two threads each) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Six more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt and slow_hot through steps/pcg_steps.toml (about 4.5 CPU minutes a corner), `make fixture` runs the lumped fixture bench/lumped.sp at the four corners (about 1 CPU minute a corner), `make bound` and `make class-b` run the ideal-drive bound and the first class-B candidate on the same fixture (about 20 CPU seconds a run), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 
@@ -126,11 +129,11 @@ The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds an
 | crossings/ | the crossing corners, outside CI |
 | plots/ | the configuration and the script that make the datasheet's pictures, outside CI |
 | steps/ | the configuration of the range step at the four corners, on the schematic core, outside CI |
-| fixture/ | the configuration of the lumped fixture, which runs the core cell by cell on an ideal load at the four corners, outside CI |
+| fixture/ | the configuration of the lumped fixture, which runs the core cell by cell on an ideal load at the four corners, outside CI, with the ideal-drive bound (bound.sp) and the class-B candidates with their ramp drives (class_b.sp with gyrator_class_b.sp, class_b2.sp with gyrator_class_b2.sp) on the same fixture |
 | tools/ | ngrun, which runs a deck by hand at tt; merge_fingers.py, which merges the parallel fingers of the extracted core for simulation (`make extract`); phase_wiring.py, which sums the wiring capacitance of PC and PC_B |
 | rtl/ | pcg_bist in SystemVerilog |
 | flow/ | the OpenROAD flow script of pcg_bist, its configuration, constraints and the reader of its reports |
-| tests/ | the BIST self-check, the tests of the figure readers (tests/figures) and of the model bench's measurements (tests/model), the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, chain B's good-bit counter left out of the reset, which it must catch in logic_reset, the DAC legs of CODE0 and CODE3 exchanged, which it must catch in model, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |
+| tests/ | the BIST self-check, the tests of the figure readers (tests/figures) and of the model bench's measurements (tests/model), the bench cases (one folder a bench) and the planted faults (tests/faults): a dropped digit in the pair's bias mirror, which signoff/pcg.toml must catch in startup_margin, chain B's good-bit counter left out of the reset, which it must catch in logic_reset, the DAC legs of CODE0 and CODE3 exchanged, which it must catch in dac_monotonic, and open range capacitor plates, which signoff/pcg_core.toml must catch in LVS |
 | signoff/ | the configurations, the locked limits and the pending list |
 | model/ | the Verilog-A model of the tank (pcg_gen.va), the model bench and its measurements |
 | doc/ | the datasheet and its pictures, the design review table (design_review.rst), design failures, the crossings, the notes on the layout, the model and the logic, the layout's picture (`make picture`) and the tuning curve (`make tuning-curve`) |

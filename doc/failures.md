@@ -59,7 +59,77 @@ What bounds this family, from the waveforms of these runs:
 - With M1 and M2 on VSS the X common mode has a latch. A dip of the swing lifts both X nodes, both M1 gates follow, M1 holds both phases near VSS and M2 loses its drive. Attempt 2 met it on the held-swing fixture and attempt 3 with a footer of 160 times IBIAS (slow_cold code 15 at 419.6 MHz with x of -0.27), which is why attempt 3's footer stops at 80 times IBIAS.
 - A phase lag in M1's gate drive lowers the loss as expected, but costs gate swing. At tt, 0.8 and 1.6 kohm in series with M1's gates lowered g over x from 2.56 to 1.94 and 1.63 mS, while x fell from 0.21 to 0.16 and 0.13.
 
-An NMOS-only M1 working from a 1.08 V phase at -40 C therefore reaches x of only about 0.1 to 0.15 without latching, a third of what range_high needs. The next family must deliver M1's current on the phase's falling half without the trough cutting it off, for example a complementary PMOS half that sources current on the rising crossing, and the pair needs an amplitude loop that follows the gyrator's load. The landed core keeps its tailed M1 until then.
+These three attempts reached x of 0.1 to 0.15 at slow_cold, and this record first concluded that an NMOS M1 on VSS working from a 1.08 V phase at -40 C could do no better. That conclusion was wrong, and the bound below shows it. The attempts were limited by their gate drive, which peaked too low or too early, and by the landed pull-up, not by M1 or the trough.
+
+### The bound of an M1 on VSS
+
+fixture/bound.sp is the lumped fixture with the landed pcg_pair and pcg_range, 28 um more PMOS pull-up straight on VDD, and in place of the gyrator an M1 pair of 100 um a side on VSS whose gates follow an ideal quadrature drive: bias plus gain times the integral of PC - PC_B over 1 pF, clipped to 0 to 1.1 V, so that M1A's gate peaks as PC falls through mid-rail. It is a measurement of what the drive must do, not a design. High range, bias 0.35 V (`signoff sim fixture/pcg_fixture.toml bound --corner tt,slow_hot,slow_cold,fast_cold --at gain=2.0m,2.5m,3.0m`):
+
+| corner | gain (mA/V) | frequency (MHz) | x | loss (mS) | swing (%) | power (mW) | M1 mean a side (mA) | gate peak (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.0 | 680.5 | 0.54 | 1.61 | 99.4 | 7.18 | 2.94 | 0.94 |
+| slow_hot | 2.0 | 615.8 | 0.39 | 1.18 | 92.2 | 4.48 | 1.94 | 0.88 |
+| slow_hot | 2.5 | 644.7 | 0.50 | 1.71 | 88.0 | 5.20 | 2.31 | 0.96 |
+| slow_hot | 3.0 | 670.2 | 0.62 | 2.20 | 84.0 | 5.77 | 2.59 | 1.02 |
+| slow_cold | 2.0 | 613.6 | 0.36 | 1.08 | 99.4 | 4.00 | 1.90 | 0.94 |
+| slow_cold | 2.5 | 647.1 | 0.49 | 1.72 | 94.7 | 4.92 | 2.35 | 1.01 |
+| slow_cold | 3.0 | 676.2 | 0.61 | 2.30 | 90.4 | 5.63 | 2.68 | 1.07 |
+| fast_cold | 2.0 | 753.2 | 0.73 | 1.90 | 103.2 | 11.24 | 4.22 | 0.98 |
+
+With the drive off (`--at gain=0 --at bias=0 --at range_bit=0,1`) the tank with M1's capacitance rings at 532.2, 513.9, 515.7 and 544.2 MHz in the high range and 501.4, 482.5, 484.8 and 515.1 MHz in the low range at tt, slow_hot, slow_cold and fast_cold. At tt with bias 0.25 V and gain 1.5 mA/V the bound gives 598.4 MHz (x 0.21, loss 0.35 mS) at 3.52 mW without the extra pull-up and 601.3 MHz at 4.30 mW with it (`--corner tt --at bias=0.25 --at gain=1.5m --at extra_pullup=0.5,28`). So an ideal drive reaches the 650 MHz margin at both slow corners near a 1.0 V gate peak, and the 600 MHz setting near 3.5 mW. Its ratio of loss to susceptance is 0.19 at tt and 0.35 to 0.43 at slow_cold.
+
+### The ramp drive on the lumped fixture
+
+The plan's drive makes X a current-defined ramp: PMOS mirror loads charge XA and XB with a multiple of IBIAS, M2 coupled from the phases pulls X down, and X peaks as its phase crosses mid-rail. fixture/class_b.sp runs the candidate cell fixture/gyrator_class_b.sp on the same fixture, with the swing detector gating the loads and an ideal bench current `ibias` standing in for the DAC. Each run prints the frequency, x and the loss from the fundamental of M1's current, the swing, the power with the cell's own supply (x_stage_mw), X's top and bottom, and the time of XB's peak after PC's falling crossing. A 200 ns run takes about 21 CPU seconds (0.11 CPU seconds per simulated ns). Four attempts:
+
+1. M2 with a foot a side of twice the load current, its gates coupled from the phases and biased from a replica. With the replica fed only while the detector enabled the loads, M2's gates were still charging when the loads lifted both X nodes, and M1 held both phases at VSS. Fed whenever EN is high, the replica either left M2 on through most of the cycle (X barely moved) or, biased lower, left the common-mode latch of the class-B attempts: a drop of the phases' common mode couples M2's gates down, M2 turns off, both X nodes rise and M1 holds the phases at VSS. This state of the cell was not kept.
+2. M2 as a differential pair on one foot of 2.25 times the load current, which breaks that latch while the foot is saturated, M2's gate common mode from a replica on a resistor (foot_kohm), and a poly resistor in series with each M2 gate to delay X (lag_length). `signoff sim fixture/pcg_fixture.toml class_b --corner tt,slow_hot,slow_cold,fast_cold --at ibias=20u,40u,55u --at foot_kohm=5,10 --at feed=0 --at extra_pullup=28 --at up_width=4`, M1 100 um:
+
+   | corner | ibias, foot | frequency (MHz) | x | loss (mS) | swing (%) | power (mW) | X stage (mW) | X bottom, top (V) |
+   |---|---|---|---|---|---|---|---|---|
+   | tt | 20 uA, 10 kohm | 593.1 | 0.22 | 1.02 | 102.0 | 5.50 | 0.47 | 0.21, 0.72 |
+   | slow_hot | 55 uA, 5 kohm | 654.5 | 0.57 | 3.16 | 72.9 | 7.08 | 0.89 | 0.17, 0.84 |
+   | slow_cold | 55 uA, 5 kohm | 620.8 | 0.40 | 1.99 | 92.8 | 5.80 | 0.86 | 0.09, 0.87 |
+   | fast_cold | 20 uA, 10 kohm | 708.8 | 0.63 | 4.34 | 97.9 | 15.26 | 0.55 | 0.35, 0.86 |
+
+   x does not rise with ibias everywhere: with the 10 kohm foot it falls from 0.36 to 0.24 between 40 and 55 uA at tt. With M1 60 um and no extra pull-up the tt point nearest 600 MHz was 598.8 MHz at 4.53 mW (`--corner tt --at ibias=20u --at foot_kohm=10 --at extra_pullup=0.5 --at m1_width=60 --at feed=0 --at up_width=4`), but that cell does not reach the slow corners.
+3. Loads three times wider (up_width 12, for a higher X top), 56 um more PMOS pull-up, and either on VDD (feed=0) or on a PMOS mirror of the load bias with 40 units of IBIAS (feed=1), so that the pull-up grows with the code. `signoff sim fixture/pcg_fixture.toml class_b --corner tt,slow_hot,slow_cold,fast_cold --at ibias=20u,70u,85u --at feed=0,1`, and for the low biases `--corner tt,fast_cold --at ibias=5u,10u,15u,25u,30u --at feed=0`:
+
+   | corner | feed, ibias | frequency (MHz) | x | loss (mS) | swing (%) | power (mW) | X bottom, top (V) |
+   |---|---|---|---|---|---|---|---|
+   | slow_hot | VDD, 70 uA | 693.4 | 0.78 | 4.23 | 79.0 | 9.58 | 0.19, 0.93 |
+   | slow_cold | VDD, 70 uA | 650.3 | 0.55 | 2.63 | 97.1 | 7.74 | 0.10, 0.92 |
+   | slow_cold | mirror, 85 uA | 654.3 | 0.57 | 3.20 | 79.0 | 7.14 | 0.12, 0.90 |
+   | tt | VDD, 25 uA | 637.4 | 0.44 | 2.51 | 99.0 | 9.34 | 0.31, 0.84 |
+   | tt | VDD, 5 to 15 uA | none | | | | | |
+   | fast_cold | VDD, 15 uA | 577.6 | 0.11 | 1.23 | 111.5 | 7.92 | 0.04, 0.86 |
+   | fast_cold | VDD, 30 uA | 785.3 | 1.08 | 7.34 | 90.4 | 24.59 | 0.47, 0.97 |
+
+   With the pull-up on VDD both slow corners reach 650 MHz at 79 to 97% swing at 70 uA, but the tank at tt does not oscillate at 5 to 15 uA, the tt points that run cost 8.5 to 9.3 mW above 630 MHz, and fast_cold jumps from 578 to 785 MHz between 15 and 30 uA. With the pull-up on the mirror, slow_hot relaxes (the swing builds, both X nodes rise, both phases collapse for about 30 ns, and it restarts), tt does not start at 20 uA and fast_cold latches.
+
+4. M1's gates coupled from X through 2.4 pF of cap_cmim a side (40 by 40 um) and restored once a cycle to a floor that follows the code (0.04 V at 8 uA, 0.23 V at 65 uA), so a rise of both X nodes reaches M1 only until its gate discharges (about 70 ns) and never as a DC state. M2 has a foot a side of three times the load current, so X clips only at its bottom, where M1 is off, and an NMOS clamp on each X node, driven from a third of XA + XB, sinks current only when both X nodes rise together. M1 is 64 um, since its gate is most of X's load. fixture/class_b2.sp with fixture/gyrator_class_b2.sp, 36 um of extra PMOS pull-up on VDD (`signoff sim fixture/pcg_fixture.toml class_b2 --corner tt,slow_hot,slow_cold,fast_cold` at the default 65 uA, `--at ibias=8u` and `--at ibias=8u --at range_bit=1`, and at tt `--at ibias=20.5u` with the extra pull-up and `--at ibias=19.5u --at extra_pullup=0.5` without it):
+
+   | corner | ibias | frequency (MHz) | x | loss (mS) | swing (%) | power (mW) | X stage (mW) | M1 gate bottom, top (V) |
+   |---|---|---|---|---|---|---|---|---|
+   | slow_hot | 65 uA | 652.9 | 0.57 | 3.28 | 76.5 | 7.72 | 1.15 | 0.23, 0.97 |
+   | slow_cold | 65 uA | 677.9 | 0.66 | 3.58 | 83.0 | 7.91 | 1.09 | 0.23, 1.04 |
+   | tt | 65 uA | 763.2 | 0.96 | 4.82 | 84.0 | 13.56 | 1.39 | 0.25, 1.08 |
+   | fast_cold | 65 uA | 872.7 | 1.40 | 5.81 | 91.8 | 21.83 | 1.66 | 0.24, 1.15 |
+   | tt, slow_hot, slow_cold, fast_cold | 8 uA | 532.0, 514.9, 514.3, 544.1 | 0.00 to 0.01 | | | | | |
+   | fast_cold, low range | 8 uA | 516.5 | 0.01 | 0.13 | 108.8 | 3.18 | 0.31 | 0.04, 0.52 |
+   | tt | 20.5 uA | 598.1 | 0.25 | 1.00 | 103.6 | 5.76 | 0.54 | |
+   | tt, no extra pull-up | 19.5 uA | 599.9 | 0.21 | 0.91 | 95.0 | 4.63 | 0.52 | 0.08, 0.77 |
+
+   This is the first drive to reach 650 MHz at 75% swing at both slow corners without a latch at the top or the bottom bias, and at slow_cold it matches the bound's reach (677.9 MHz at x 0.66 against 676.2 MHz at x 0.61). It still misses the fixed point: the 600 MHz setting at tt costs 5.76 mW with the pull-up that slow_hot needs (4.63 mW without it, 3.5 mW for the bound), and slow_hot has only 2.9 MHz and 1.5 points of swing in hand. At the slow corners at 65 uA the swing collapses once during start-up (75 to 84 ns at slow_cold, 63 to 69 ns at slow_hot), when the pair reaches full swing before the X stage engages and M1's first peaks (about 17 mA) pull both phases low; it recovers by itself. With 10 kohm M2 bias resistors the collapse goes, and slow_hot falls to 649.8 MHz at 74.4%. The bias that puts tt near 600 MHz (about 20 uA) is about code 2 of the landed DAC, and tt spans 532 to 763 MHz from 8 to 65 uA, so the code needs a base current under a much smaller binary step (architecture, Risks). The temperature law, kicks, restart and mismatch were not run on this cell.
+
+What separates the ramp drive from the bound:
+
+- At the slow corners X's top is VDD less the loads' saturation voltage, 0.84 to 0.93 V, where the bound needs a gate peak of 0.96 to 1.01 V for 650 MHz, so the ramp needs more current and more pull-up for the same x. X's bottom is pinned at M2's foot, 0.1 to 0.35 V, so at fast_cold the lowest bias still leaves M1 conducting (x 0.63 at 20 uA with the 10 kohm foot), while the low range must fall to 550 MHz there.
+- X's peak comes up to 230 ps before PC's falling crossing (and up to 45 ps after it at a few points), and even where it is on time M1's current leads. M1's gate-drain capacitance couples its own phase into X and moves the peak earlier, and after the crossing M1's drain falls into triode and its current collapses, so the fundamental of M1's current leads quadrature. At tt the ratio of loss to susceptance is 0.5 to 0.9, against 0.19 for the bound. Series resistors in M2's gates and neutralising capacitors from the opposite phase lower the loss, but lower x about as much.
+- The common mode of X and the phases is a loop through M1 and M2 with a latched state at both X nodes high. The shared foot breaks it only while the foot stays saturated, so it comes back where the phases' common mode drops (slow_hot with the mirror pull-up, fast_cold) and at low bias.
+- The X stage costs 0.4 to 2.0 mW, which the bound does not pay, and a pull-up strong enough for slow_hot costs more at tt than the 600 MHz setting allows.
+
+The first three bullets describe attempts 1 to 3. Attempt 4 removes the first and the third by coupling M1's gates from X with a restored floor, and its remaining gap is the loss: its loss per unit x is 1.5 times the bound's at slow_cold and 2.6 times at tt, because X rises over the whole time that M2 is off, so M1's gate passes its threshold from PC's peak onward (about 450 ps before the falling crossing at tt), and M1's current is cut after the crossing by its drain. Delaying X moves M1's conduction further into that triode region and costs x about as fast as it saves loss. Together with the pull-up, which is sized for slow_hot and drives tt to 104% swing (about 1.1 mW), this keeps the 600 MHz setting above 4.5 mW. The pull-up must follow the amplitude rather than the code: a feed that grows with the code starved M1 at slow_hot and relaxed in attempts 3 and 4. No state met the whole acceptance (650 MHz at 75% swing at both slow corners, no latch at any corner or bias, and the 600 MHz setting at tt at 4.5 mW), so the landed core keeps its tailed gyrator and the candidates stay on the fixture.
 
 ## SBL load
 
@@ -81,5 +151,6 @@ An NMOS-only M1 working from a 1.08 V phase at -40 C therefore reaches x of only
 - Every `meas` prints its result, and signoff takes each printed value as a figure, so the system bench's summary line was cut after its intermediate measures. Intermediate measures are now redirected to measures.log in the run folder. A failed measure still prints its failure in the log.
 - On the extracted core the tuning run at fast_cold took 1,405 s of shared-core wall time here and passed signoff's 30-minute limit in CI, so every tuning row at fast_cold had no value. Magic writes each finger as its own device, 433 transistors in the core against 64 in the schematic. The benches now simulate the extracted netlist with parallel fingers merged (doc/layout.md, "The netlist that signoff/pcg.toml simulates"), and the same run took about 600 s with two runs at a time.
 - At slow_cold one drift record, 1.32 V at -40 C, found no operating point on Magic's netlist ('timestep too small' at node iref after gmin and source stepping). The cause was not found. On the merged netlist the same deck converges and gives 1.71% over temperature and 1.95% over the supply (`signoff sim signoff/pcg.toml drift --corner slow_cold`).
-- The system bench released its checker 60 ns after EN, and the swing settled after 62 ns at tt and 66 ns at slow_hot. The release is now 75 ns after EN and the record 15 ns longer, with the same 88 ns between release and reading.
+- The system bench released its checker 60 ns after EN, and the swing settled after 62 ns at tt and 66 ns at slow_hot. The release is now 75 ns after EN and the record 15 ns longer, with the same 88 ns between release and reading. The deck's release time was left at 70 ns when the record was lengthened, so the checker still came out of reset 60 ns after EN while the documents and the system_settle row said 75. It is now 85 ns (75 ns after EN), 88 ns before the count is read at 173 ns.
 - CI time: the whole `.ci/run` used 233 CPU minutes against the 200 that a 2-core machine allows, although ngspice was meant to run one thread a run. The ngspice here is built with OpenMP and runs two threads unless `num_threads` is set, and only the core configuration and the model bench set it, so every deck of signoff/pcg.toml ran two threads: a phase deck at tt took 46.7 s of user time for 23.8 s of wall time, against 33.1 s on one thread, with the same figures. The pcg, crossings and plots configurations now set `num_threads=1`, and the core bench's record was cut from 300 to 200 ns, since the core settles within 90 ns at every corner. The next whole run used 165.4 CPU minutes and gave the same figures in signoff/pcg.toml to every digit.
+- CI time, again: the whole run of 6fff7e0 used 269 CPU minutes. The largest single cost that could go was the DAC-leg fault, which reran the model bench at every corner (about 52 CPU minutes) and moved its figure only 0.05% past the limit (freq_error_pct 2.054 at tt on a patched copy). The fault is now aimed at bench/dac.sp, which reads IBIAS at all 16 codes from operating points in about 2 CPU seconds a corner, and at its row dac_monotonic. The tuning records were cut from 230 to 200 ns (their 1% settle check held with about three times its margin at tt and slow_hot) and the phase records from 125 to 110 ns, with the phase window and the phase_settle row moved from 90 to 75 ns after EN (settle 46 to 58 ns at the four corners).
