@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -325,3 +325,45 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The fixed point is iterated on the fixture with the real X stage at tt and both slow corners together.
      - fixture/class_b.sp and class_b2.sp, attempts 2 to 4: no state met the slow corners and the tt power together (doc/failures.md).
      - pending
+   * - B1
+     - The 36 um extra PMOS pair sits on VDD with no header, so the 2 um clamps cannot hold the phases at VSS. With EN low the tank keeps ringing at 0.12 to 1.07 V peak to peak and draws 0.8 to 2.3 mA, and the phases sit at 0.40 to 0.65 V when EN rises, so the start direction is not fixed.
+     - serious
+     - The extra pull-up goes behind the pair's header or one of its own, and the swing is read again with the header's drop. Without the pair slow_cold swings only 63.5%.
+     - The tuning bench's disabled currents and restart, and the fixture's EN toggle, once rebuilt.
+     - open, not built
+   * - B2
+     - The 600 MHz point at tt costs about 5.85 mW on the fixture (594.6 MHz at 5.58 mW, 615.4 MHz at 6.63 mW), and 6.13 mW at code 2 of the landed DAC, before the SBL load's own loss.
+     - serious
+     - None within this topology while the pull-up is sized for slow_hot. A pull-up that follows the amplitude is the open direction.
+     - The power row at tt, once built.
+     - open, not built
+   * - B3
+     - The X stage's current follows the DAC's PTAT slope. At code 2 at tt the frequency moves -6.4% at -40 C and +5.0% at 125 C, against 6%, while a temperature-flat bias moves the same point -1.1% and -0.4%.
+     - serious
+     - The loads and M2's feet take a temperature-flat current, and PTAT stays with the pairs.
+     - The drift rows, and the fixture with the real DAC at three temperatures.
+     - open, not built
+   * - B4
+     - In the low range at slow_hot, code 15 (76.2 uA) swings 68.9%, below the 70% row.
+     - serious
+     - Limit the top code's current when hot, since the high range needs only about 53 uA there, or add pull-up that tt can afford.
+     - The swing row at every corner.
+     - open, not built
+   * - B5
+     - With the landed DAC a code moves the frequency about 35 MHz (6%) at tt, and the high range spans 531 to 784 MHz at tt over the DAC's current span, where a locking loop needs steps of a few MHz.
+     - serious
+     - A base current with small binary legs on top, with the base tracking process so that each range covers every corner.
+     - The tuning bench's four edges and a monotonic code sweep, once built.
+     - open, not built
+   * - B6
+     - Start-up to 90% takes 72 to 88 ns at the slow corners at the top currents, with a collapse of 10 to 16 ns each time, and a restart 90 ns at slow_cold, against the plan's 50 ns budget (the 200 ns row holds).
+     - minor
+     - Engage the X stage before the pair reaches full swing, or ramp its current.
+     - startup_ns and restart_ns of the tuning bench.
+     - open, not built
+   * - B7
+     - The X capacitor is drawn 1 by 1 um, below the kit's least cap_cmim side of 1.14 um, and the two M1 coupling capacitors take about 3,200 um², about three times both range capacitors.
+     - minor
+     - Draw the X capacitor at 1.14 um or more, and try a smaller coupling capacitor.
+     - DRC of the redrawn core.
+     - open, not built

@@ -120,7 +120,7 @@ The plan's drive makes X a current-defined ramp: PMOS mirror loads charge XA and
    | tt | 20.5 uA | 598.1 | 0.25 | 1.00 | 103.6 | 5.76 | 0.54 | |
    | tt, no extra pull-up | 19.5 uA | 599.9 | 0.21 | 0.91 | 95.0 | 4.63 | 0.52 | 0.08, 0.77 |
 
-   This is the first drive to reach 650 MHz at 75% swing at both slow corners without a latch at the top or the bottom bias, and at slow_cold it matches the bound's reach (677.9 MHz at x 0.66 against 676.2 MHz at x 0.61). It still misses the fixed point: the 600 MHz setting at tt costs 5.76 mW with the pull-up that slow_hot needs (4.63 mW without it, 3.5 mW for the bound), and slow_hot has only 2.9 MHz and 1.5 points of swing in hand. At the slow corners at 65 uA the swing collapses once during start-up (75 to 84 ns at slow_cold, 63 to 69 ns at slow_hot), when the pair reaches full swing before the X stage engages and M1's first peaks (about 17 mA) pull both phases low; it recovers by itself. With 10 kohm M2 bias resistors the collapse goes, and slow_hot falls to 649.8 MHz at 74.4%. The bias that puts tt near 600 MHz (about 20 uA) is about code 2 of the landed DAC, and tt spans 532 to 763 MHz from 8 to 65 uA, so the code needs a base current under a much smaller binary step (architecture, Risks). The temperature law, kicks, restart and mismatch were not run on this cell.
+   This is the first drive to reach 650 MHz at 75% swing at both slow corners without a latch at the top or the bottom bias, and at slow_cold it matches the bound's reach (677.9 MHz at x 0.66 against 676.2 MHz at x 0.61). It still misses the fixed point: the 600 MHz setting at tt costs 5.76 mW with the pull-up that slow_hot needs (4.63 mW without it, 3.5 mW for the bound), and slow_hot has only 2.9 MHz and 1.5 points of swing in hand. At the slow corners at 65 uA the swing collapses once during start-up (75 to 84 ns at slow_cold, 63 to 69 ns at slow_hot), when the pair reaches full swing before the X stage engages and M1's first peaks (about 17 mA) pull both phases low; it recovers by itself. With 10 kohm M2 bias resistors the collapse goes, and slow_hot falls to 649.8 MHz at 74.4%. The bias that puts tt near 600 MHz (about 20 uA) is about code 2 of the landed DAC, and tt spans 532 to 763 MHz from 8 to 65 uA, so the code needs a base current under a much smaller binary step (architecture, Risks). A review of this cell on the fixture (doc/design_review.rst, B1 to B7) found that its extra pull-up on VDD keeps the tank ringing while EN is low, that with the landed DAC its X current follows PTAT and moves code 2 at tt by -6.4% at -40 C, that the low range at code 15 swings 68.9% at slow_hot, and that a code moves the frequency about 6% at tt. Kicks were not run on this cell.
 
 What separates the ramp drive from the bound:
 
