@@ -293,8 +293,8 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The whole run of the landed sources used 269 CPU minutes, against 200.
      - serious
      - The DAC-leg fault is aimed at a short DAC bench instead of the model bench, and the kicks share the tuning bench's records.
-     - The README's time of the whole run on a clean clone.
-     - see signoff/pending, ci_time
+     - The README's time of the whole run on a clean clone: 178.4 CPU minutes for ce7cc91.
+     - built
    * - Z1
      - A real X is not the bound's clipped sine. At the same peak a triangle gives 2.2 to 3.9% less, so a ratio to the bound would accept a core that misses 650 MHz.
      - serious

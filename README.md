@@ -34,7 +34,7 @@ The 600 MHz setting is RANGE=0 at code 12, and bench/setting.inc holds it. Code 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of 6fff7e0 with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. Rows still missed are listed in signoff/pending, which CI prints.
+Every figure below comes from one whole `.ci/run` on a clean clone of ce7cc91 with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. Rows still missed are listed in signoff/pending, which CI prints.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of 6fff7e0 wi
 | frequency at the 600 MHz setting (MHz) | 587.4 | 546.9 | 532.2 | 628.7 | system |
 | total supply power (mW) | 4.58 | 2.94 | 1.66 | 8.13 | system |
 | generator power (mW) | 4.49 | 2.87 | 1.60 | 8.00 | system |
-| setup margin at the conversion inputs A, B (ps) | 522, 656 | 394, 596 | 427, 509 | 565, 679 | system |
+| setup margin at the conversion inputs A, B (ps) | 523, 657 | 395, 599 | 436, 509 | 565, 680 | system |
 | EN to a settled swing, checker released at 75 ns (ns) | 56 | 58 | 48 | 48 | system |
 | high range, codes 0 and 15 (MHz) | 561.2, 588.1 | 539.5, 547.2 | 530.7, 532.7 | 578.1, 631.5 | tuning |
 | low range, codes 0 and 15 (MHz) | 528.4, 554.3 | 507.4, 515.2 | 499.5, 501.5 | 545.9, 596.3 | tuning |
@@ -51,14 +51,18 @@ Every figure below comes from one whole `.ci/run` on a clean clone of 6fff7e0 wi
 | largest common-mode swing (%) | 6.4 | 4.2 | 3.5 | 7.1 | tuning |
 | start-up from EN to 90% of the final swing (ns) | 28 | 50 | 46 | 14 | tuning |
 | restart after EN low for 50 ns (ns) | 24 | 46 | 40 | 14 | tuning |
+| decay of a common-mode step, of an amplitude kick on the running generator, worst record (ns) | 6.6, 4.7 | 8.9, 8.7 | 6.0, 6.0 | 6.4, 4.3 | tuning |
 | VDD current 40 to 50 ns after EN falls (uA) | 0.08 | 0.32 | 0.11 | 0.05 | tuning |
 | VDD current with EN low at power-up (uA) | 0.010 | 0.082 | 0.0003 | 0.017 | tuning |
-| PC to PC_B phase, 10 mismatch samples (deg) | 179.6 to 180.2 | 180.2 to 180.7 | 180.0 to 180.3 | 179.2 to 179.9 | phase |
+| PC to PC_B phase, 10 mismatch samples (deg) | 179.8 to 180.3 | 180.6 to 181.1 | 180.0 to 180.5 | 179.2 to 179.9 | phase |
+| EN to a settled swing ahead of the phase window at 75 ns, 10 samples (ns) | 52 to 56 | 46 to 60 | 46 to 50 | 46 to 48 | phase |
 | frequency shift over temperature, supply (%) | 1.6, 2.1 | 1.7, 2.0 | 1.7, 1.9 | 2.0, 1.8 | drift |
 | start-up margin, pairs' conductance over the rest of the tank's loss | 3.33 | 2.10 | 3.49 | 4.93 | startup |
 | net conductance at the DC point, worst setting (mS) | -3.16 | -2.11 | -2.71 | -3.84 | startup |
 | large-signal x at codes 0 and 15 (probe gyrator) | 0.059, 0.190 | 0.070, 0.114 | 0.027, 0.041 | 0.040, 0.277 | gyrator |
 | least differential, common-mode conductance of the gyrator (uS) | 216, -4181 | 115, -1968 | 29, -818 | 261, -6110 | gyrator |
+| IBIAS at codes 0 and 15 (uA) | 11.0, 79.3 | 13.2, 76.2 | 7.6, 55.7 | 9.7, 72.6 | dac |
+| least step of IBIAS between adjacent codes (LSB) | 0.86 | 0.40 | 0.87 | 0.90 | dac |
 | largest frequency error of the Verilog-A model over both ranges and 16 codes (%) | 0.270 | 0.312 | 0.121 | 0.428 | model |
 
 The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 271 cells on 5,492 um², a worst setup slack of 0.042 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.245 ns (slow) and 0.086 ns (fast), and no routing violation (`bash flow/run.sh`).
@@ -83,21 +87,22 @@ A RANGE change on the running generator (`make range-step`, outside CI, schemati
 
 ## Simulation time
 
-Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The whole `.ci/run` on a clean clone of e15e03c took 35.5 minutes of wall time and 162.4 CPU minutes on 8 cores (`time`, user time of every process). The whole run on a clean clone of 6fff7e0, with the range precharge drawn, took 60.4 minutes of wall time and 269.0 CPU minutes of user time (1.3 minutes of system time), over the 200 CPU minutes that a 2-core machine allows, and signoff/pending lists it (ci_time). Pairs of single runs side by side on an otherwise idle machine put the redrawn core 13 to 25% above the last one (tuning at fast_cold 528 against 468 s, drift at tt 316 against 253 s, phase at tt without mismatch 46 against 39 s), which alone brings the run to about 200 CPU minutes, so the rest of the rise in the whole run was not found. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in the whole run of 6fff7e0, from the times of its run folder's files, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time, except the model bench's: it runs up to three one-thread ngspice processes at once in its folder, and the CPU time that it prints is given below.
+Every ngspice run uses one thread: ngspice here is built with OpenMP and runs two threads unless told otherwise, so each configuration sets `num_threads=1` (doc/failures.md, CI time). The whole `.ci/run` on a clean clone of ce7cc91 with an empty HOME took 36.0 minutes of wall time and 178.4 CPU minutes of user time (0.9 minutes of system time) on 8 cores (`/usr/bin/time` around `bash .ci/run`), inside the 200 CPU minutes that a 2-core machine allows. The run of 6fff7e0 had taken 269.0 CPU minutes. Most of the difference is the DAC-leg fault, which reran the model bench at every corner and now reruns the DAC bench, and the rest is the shorter tuning and phase records. The table gives the wall seconds of each run of `signoff run signoff/pcg.toml -j 8` in the run of ce7cc91, from the time its deck was written to the time its log was last written, added over the runs of each bench. Eight runs shared the cores, so each sum is an upper bound on its CPU time, except the model bench's: it runs up to three one-thread ngspice processes at once in its folder, and the CPU time that it prints is given below.
 
 | bench | simulated a corner | runs | sum of run times |
 |---|---|---|---|
-| tuning | 4 records of 230 ns and one of 250 ns | 4 | 2,402 s |
-| phase | 10 samples of 125 ns | 40 | 2,558 s |
-| drift | 6 records of 125 ns | 4 | 1,310 s |
-| system | 175 ns with the BIST in Icarus | 4 | 659 s |
-| gyrator | AC sweeps and two records of 140 ns | 4 | 1,189 s |
-| startup | operating point and AC at 32 settings | 4 | 446 s |
-| model | two transistor records and one block record of 540 ns, AC runs and two model records | 4 | 2,527 s |
+| tuning | 4 records of 260 ns and one of 250 ns | 4 | 1,736 s |
+| phase | 10 samples of 110 ns | 40 | 1,395 s |
+| drift | 6 records of 125 ns | 4 | 1,133 s |
+| system | 175 ns with the BIST in Icarus | 4 | 585 s |
+| gyrator | AC sweeps and two records of 140 ns | 4 | 1,138 s |
+| startup | operating point and AC at 32 settings | 4 | 359 s |
+| dac | operating points at 16 codes | 4 | 6 s |
+| model | two transistor records and one block record of 540 ns, AC runs and two model records | 4 | see below |
 | logic | three Icarus runs, no corner | 1 | under 1 s |
-| flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 102 s |
+| flow | one OpenROAD-flow-scripts run of pcg_bist, no corner | 1 | 114 s |
 
-The planted faults (model bench, start-up bench and logic bench) took 1,072 s of wall time together, and the core's own configuration about 7.5 minutes in a run of `signoff run signoff/pcg_core.toml -j 4` alone. The model bench printed 840, 720, 715 and 835 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold (502, 422, 439 and 568 in the run of e15e03c), which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
+The planted faults (DAC bench, start-up bench and logic bench) took 161 s of wall time together, against 1,072 s when the DAC-leg fault reran the model bench, and the core's own configuration took 381 s for its core bench. The model bench printed 772, 673, 657 and 799 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold, which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
 ## Running
 

@@ -56,7 +56,7 @@ The 600 MHz setting is RANGE=0 at code 12.
 | high range | RANGE=0, codes 0 to 15 | 530.7 | 561.2 to 588.1 | 631.5 | MHz | tuning |
 | low range | RANGE=1, codes 0 to 15 | 499.5 | 528.4 to 554.3 | 596.3 | MHz | tuning |
 | swing of each phase over VDD | codes 0 and 15, both ranges | 78.2 (slow_hot) | 91.0 | 98.5 | % | tuning |
-| phase of PC_B against PC | 600 MHz setting, 10 mismatch samples | 179.2 | 179.6 to 180.2 | 180.7 | deg | phase |
+| phase of PC_B against PC | 600 MHz setting, 10 mismatch samples | 179.2 | 179.8 to 180.3 | 181.1 | deg | phase |
 | start-up, EN to 90% of the final swing | codes 0 and 15, both ranges | 14 | 28 | 50 | ns | tuning |
 | restart after EN low for 50 ns | 600 MHz setting | 14 | 24 | 46 | ns | tuning |
 | frequency shift, -40 to 125 C | 600 MHz setting, from 27 C | 1.64 | 1.64 | 1.97 | % | drift |
@@ -107,7 +107,7 @@ signoff/pending lists every row still missed, with its best figure. In short:
 
 | row | best figure | cause |
 |---|---|---|
-| highest frequency of the high range, at least 640 MHz | 631.5 MHz at fast_cold, 532.7 MHz at slow_cold | the gyrator's M1 tail is pinned near the phase trough, and an M1 on VSS was cut off by the trough in three attempts |
+| highest frequency of the high range, at least 640 MHz | 631.5 MHz at fast_cold, 532.7 MHz at slow_cold | the gyrator's M1 tail is pinned near the phase trough; an M1 on VSS reaches 650 MHz at the slow corners with a gate drive near 1 V, but no drive built so far keeps the 600 MHz setting under 4.5 mW on the lumped fixture |
 | overlap of the ranges, at least 10 MHz | 18.1 MHz at fast_cold, -29.2 MHz at slow_cold | follows the high range |
 | gyrator's common-mode conductance, at least 0 | -818 uS at slow_cold | a common-mode rise lowers M1's current |
 | gyrator probe against the tank, within 10% | 14.2% at slow_hot | the probe is the schematic gyrator, the tank's core is extracted |

@@ -153,4 +153,4 @@ The first three bullets describe attempts 1 to 3. Attempt 4 removes the first an
 - At slow_cold one drift record, 1.32 V at -40 C, found no operating point on Magic's netlist ('timestep too small' at node iref after gmin and source stepping). The cause was not found. On the merged netlist the same deck converges and gives 1.71% over temperature and 1.95% over the supply (`signoff sim signoff/pcg.toml drift --corner slow_cold`).
 - The system bench released its checker 60 ns after EN, and the swing settled after 62 ns at tt and 66 ns at slow_hot. The release is now 75 ns after EN and the record 15 ns longer, with the same 88 ns between release and reading. The deck's release time was left at 70 ns when the record was lengthened, so the checker still came out of reset 60 ns after EN while the documents and the system_settle row said 75. It is now 85 ns (75 ns after EN), 88 ns before the count is read at 173 ns.
 - CI time: the whole `.ci/run` used 233 CPU minutes against the 200 that a 2-core machine allows, although ngspice was meant to run one thread a run. The ngspice here is built with OpenMP and runs two threads unless `num_threads` is set, and only the core configuration and the model bench set it, so every deck of signoff/pcg.toml ran two threads: a phase deck at tt took 46.7 s of user time for 23.8 s of wall time, against 33.1 s on one thread, with the same figures. The pcg, crossings and plots configurations now set `num_threads=1`, and the core bench's record was cut from 300 to 200 ns, since the core settles within 90 ns at every corner. The next whole run used 165.4 CPU minutes and gave the same figures in signoff/pcg.toml to every digit.
-- CI time, again: the whole run of 6fff7e0 used 269 CPU minutes. The largest single cost that could go was the DAC-leg fault, which reran the model bench at every corner (about 52 CPU minutes) and moved its figure only 0.05% past the limit (freq_error_pct 2.054 at tt on a patched copy). The fault is now aimed at bench/dac.sp, which reads IBIAS at all 16 codes from operating points in about 2 CPU seconds a corner, and at its row dac_monotonic. The tuning records were cut from 230 to 200 ns (their 1% settle check held with about three times its margin at tt and slow_hot) and the phase records from 125 to 110 ns, with the phase window and the phase_settle row moved from 90 to 75 ns after EN (settle 46 to 58 ns at the four corners).
+- CI time, again: the whole run of 6fff7e0 used 269 CPU minutes. The largest single cost that could go was the DAC-leg fault, which reran the model bench at every corner (about 52 CPU minutes) and moved its figure only 0.05% past the limit (freq_error_pct 2.054 at tt on a patched copy). The fault is now aimed at bench/dac.sp, which reads IBIAS at all 16 codes from operating points in about 2 CPU seconds a corner, and at its row dac_monotonic. The tuning records were cut from 230 to 200 ns (their 1% settle check held with about three times its margin at tt and slow_hot) and the phase records from 125 to 110 ns, with the phase window and the phase_settle row moved from 90 to 75 ns after EN (settle 46 to 60 ns over the four corners and ten samples). The whole run on a clean clone of ce7cc91 then used 178.4 CPU minutes (README, Simulation time).
