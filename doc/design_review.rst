@@ -281,7 +281,7 @@ The plan was reviewed before any design work, and every finding was serious enou
      - With the drive mended, the landed 56 um PMOS pair cannot supply M1's mean current at mid-rail, and the swing falls to 65% at slow_cold.
      - serious
      - A pull-up sized with M1 on the fixture. Tried: 28 and 56 um more PMOS on VDD, and 56 um on a mirror of the load bias that grows with the code.
-     - fixture/class_b.sp, attempt 3: 693.4 MHz at 79.0% swing at slow_hot with 56 um more on VDD, but 8.5 to 9.3 mW at tt above 630 MHz; fixture/class_b2.sp, attempt 4: 76.5% at slow_hot with 36 um more on VDD, which drives tt to 104% swing and 5.76 mW; the swing row on the extracted core.
+     - fixture/class_b.sp, attempt 3: 693.5 MHz at 79.1% swing at slow_hot with 56 um more on VDD, but 8.5 to 9.3 mW at tt above 630 MHz; fixture/class_b2.sp, attempt 4: 76.5% at slow_hot with 36 um more on VDD, which drives tt to 104% swing and 5.76 mW; the swing row on the extracted core.
      - pending
    * - Y3
      - With M1 and M2 on VSS, a collapse of the swing lifts both X nodes, M1 holds both phases at VSS and M2 loses its drive, a stable state.

@@ -67,16 +67,16 @@ fixture/bound.sp is the lumped fixture with the landed pcg_pair and pcg_range, 2
 
 | corner | gain (mA/V) | frequency (MHz) | x | loss (mS) | swing (%) | power (mW) | M1 mean a side (mA) | gate peak (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.0 | 680.5 | 0.54 | 1.61 | 99.4 | 7.18 | 2.94 | 0.94 |
-| slow_hot | 2.0 | 615.8 | 0.39 | 1.18 | 92.2 | 4.48 | 1.94 | 0.88 |
-| slow_hot | 2.5 | 644.7 | 0.50 | 1.71 | 88.0 | 5.20 | 2.31 | 0.96 |
-| slow_hot | 3.0 | 670.2 | 0.62 | 2.20 | 84.0 | 5.77 | 2.59 | 1.02 |
-| slow_cold | 2.0 | 613.6 | 0.36 | 1.08 | 99.4 | 4.00 | 1.90 | 0.94 |
-| slow_cold | 2.5 | 647.1 | 0.49 | 1.72 | 94.7 | 4.92 | 2.35 | 1.01 |
-| slow_cold | 3.0 | 676.2 | 0.61 | 2.30 | 90.4 | 5.63 | 2.68 | 1.07 |
-| fast_cold | 2.0 | 753.2 | 0.73 | 1.90 | 103.2 | 11.24 | 4.22 | 0.98 |
+| tt | 2.0 | 680.7 | 0.54 | 1.61 | 99.4 | 7.18 | 2.93 | 0.94 |
+| slow_hot | 2.0 | 616.0 | 0.39 | 1.18 | 92.2 | 4.48 | 1.94 | 0.88 |
+| slow_hot | 2.5 | 644.9 | 0.51 | 1.71 | 88.0 | 5.20 | 2.31 | 0.96 |
+| slow_hot | 3.0 | 670.5 | 0.62 | 2.20 | 84.1 | 5.76 | 2.59 | 1.02 |
+| slow_cold | 2.0 | 613.8 | 0.36 | 1.08 | 99.4 | 4.00 | 1.90 | 0.94 |
+| slow_cold | 2.5 | 647.3 | 0.49 | 1.72 | 94.7 | 4.92 | 2.35 | 1.01 |
+| slow_cold | 3.0 | 676.4 | 0.61 | 2.30 | 90.4 | 5.63 | 2.68 | 1.07 |
+| fast_cold | 2.0 | 753.4 | 0.73 | 1.90 | 103.2 | 11.23 | 4.22 | 0.98 |
 
-With the drive off (`--at gain=0 --at bias=0 --at range_bit=0,1`) the tank with M1's capacitance rings at 532.2, 513.9, 515.7 and 544.2 MHz in the high range and 501.4, 482.5, 484.8 and 515.1 MHz in the low range at tt, slow_hot, slow_cold and fast_cold. At tt with bias 0.25 V and gain 1.5 mA/V the bound gives 598.4 MHz (x 0.21, loss 0.35 mS) at 3.52 mW without the extra pull-up and 601.3 MHz at 4.30 mW with it (`--corner tt --at bias=0.25 --at gain=1.5m --at extra_pullup=0.5,28`). So an ideal drive reaches the 650 MHz margin at both slow corners near a 1.0 V gate peak, and the 600 MHz setting near 3.5 mW. Its ratio of loss to susceptance is 0.19 at tt and 0.35 to 0.43 at slow_cold.
+With the drive off (`--at gain=0 --at bias=0 --at range_bit=0,1`) the tank with M1's capacitance rings at 532.3, 514.1, 515.8 and 544.4 MHz in the high range and 501.5, 482.7, 485.0 and 515.2 MHz in the low range at tt, slow_hot, slow_cold and fast_cold. At tt with bias 0.25 V and gain 1.5 mA/V the bound gives 598.5 MHz (x 0.21, loss 0.35 mS) at 3.52 mW without the extra pull-up and 601.5 MHz at 4.30 mW with it (`--corner tt --at bias=0.25 --at gain=1.5m --at extra_pullup=0.5,28`). So an ideal drive reaches the 650 MHz margin at both slow corners near a 1.0 V gate peak, and the 600 MHz setting near 3.5 mW. Its ratio of loss to susceptance is 0.19 at tt and 0.35 to 0.43 at slow_cold.
 
 ### The ramp drive on the lumped fixture
 
@@ -90,20 +90,20 @@ The plan's drive makes X a current-defined ramp: PMOS mirror loads charge XA and
    | tt | 20 uA, 10 kohm | 593.1 | 0.22 | 1.02 | 102.0 | 5.50 | 0.47 | 0.21, 0.72 |
    | slow_hot | 55 uA, 5 kohm | 654.5 | 0.57 | 3.16 | 72.9 | 7.08 | 0.89 | 0.17, 0.84 |
    | slow_cold | 55 uA, 5 kohm | 620.8 | 0.40 | 1.99 | 92.8 | 5.80 | 0.86 | 0.09, 0.87 |
-   | fast_cold | 20 uA, 10 kohm | 708.8 | 0.63 | 4.34 | 97.9 | 15.26 | 0.55 | 0.35, 0.86 |
+   | fast_cold | 20 uA, 10 kohm | 708.8 | 0.62 | 4.34 | 97.9 | 15.26 | 0.55 | 0.35, 0.86 |
 
    x does not rise with ibias everywhere: with the 10 kohm foot it falls from 0.36 to 0.24 between 40 and 55 uA at tt. With M1 60 um and no extra pull-up the tt point nearest 600 MHz was 598.8 MHz at 4.53 mW (`--corner tt --at ibias=20u --at foot_kohm=10 --at extra_pullup=0.5 --at m1_width=60 --at feed=0 --at up_width=4`), but that cell does not reach the slow corners.
 3. Loads three times wider (up_width 12, for a higher X top), 56 um more PMOS pull-up, and either on VDD (feed=0) or on a PMOS mirror of the load bias with 40 units of IBIAS (feed=1), so that the pull-up grows with the code. `signoff sim fixture/pcg_fixture.toml class_b --corner tt,slow_hot,slow_cold,fast_cold --at ibias=20u,70u,85u --at feed=0,1`, and for the low biases `--corner tt,fast_cold --at ibias=5u,10u,15u,25u,30u --at feed=0`:
 
    | corner | feed, ibias | frequency (MHz) | x | loss (mS) | swing (%) | power (mW) | X bottom, top (V) |
    |---|---|---|---|---|---|---|---|
-   | slow_hot | VDD, 70 uA | 693.4 | 0.78 | 4.23 | 79.0 | 9.58 | 0.19, 0.93 |
-   | slow_cold | VDD, 70 uA | 650.3 | 0.55 | 2.63 | 97.1 | 7.74 | 0.10, 0.92 |
-   | slow_cold | mirror, 85 uA | 654.3 | 0.57 | 3.20 | 79.0 | 7.14 | 0.12, 0.90 |
-   | tt | VDD, 25 uA | 637.4 | 0.44 | 2.51 | 99.0 | 9.34 | 0.31, 0.84 |
+   | slow_hot | VDD, 70 uA | 693.5 | 0.78 | 4.23 | 79.1 | 9.58 | 0.19, 0.93 |
+   | slow_cold | VDD, 70 uA | 650.4 | 0.55 | 2.63 | 97.1 | 7.74 | 0.10, 0.92 |
+   | slow_cold | mirror, 85 uA | 654.4 | 0.57 | 3.20 | 79.0 | 7.14 | 0.12, 0.90 |
+   | tt | VDD, 25 uA | 637.5 | 0.44 | 2.51 | 99.0 | 9.34 | 0.31, 0.84 |
    | tt | VDD, 5 to 15 uA | none | | | | | |
-   | fast_cold | VDD, 15 uA | 577.6 | 0.11 | 1.23 | 111.5 | 7.92 | 0.04, 0.86 |
-   | fast_cold | VDD, 30 uA | 785.3 | 1.08 | 7.34 | 90.4 | 24.59 | 0.47, 0.97 |
+   | fast_cold | VDD, 15 uA | 577.7 | 0.11 | 1.23 | 111.4 | 7.93 | 0.04, 0.86 |
+   | fast_cold | VDD, 30 uA | 785.4 | 1.08 | 7.34 | 90.4 | 24.59 | 0.47, 0.97 |
 
    With the pull-up on VDD both slow corners reach 650 MHz at 79 to 97% swing at 70 uA, but the tank at tt does not oscillate at 5 to 15 uA, the tt points that run cost 8.5 to 9.3 mW above 630 MHz, and fast_cold jumps from 578 to 785 MHz between 15 and 30 uA. With the pull-up on the mirror, slow_hot relaxes (the swing builds, both X nodes rise, both phases collapse for about 30 ns, and it restarts), tt does not start at 20 uA and fast_cold latches.
 
@@ -120,11 +120,11 @@ The plan's drive makes X a current-defined ramp: PMOS mirror loads charge XA and
    | tt | 20.5 uA | 598.1 | 0.25 | 1.00 | 103.6 | 5.76 | 0.54 | |
    | tt, no extra pull-up | 19.5 uA | 599.9 | 0.21 | 0.91 | 95.0 | 4.63 | 0.52 | 0.08, 0.77 |
 
-   This is the first drive to reach 650 MHz at 75% swing at both slow corners without a latch at the top or the bottom bias, and at slow_cold it matches the bound's reach (677.9 MHz at x 0.66 against 676.2 MHz at x 0.61). It still misses the fixed point: the 600 MHz setting at tt costs 5.76 mW with the pull-up that slow_hot needs (4.63 mW without it, 3.5 mW for the bound), and slow_hot has only 2.9 MHz and 1.5 points of swing in hand. At the slow corners at 65 uA the swing collapses once during start-up (75 to 84 ns at slow_cold, 63 to 69 ns at slow_hot), when the pair reaches full swing before the X stage engages and M1's first peaks (about 17 mA) pull both phases low; it recovers by itself. With 10 kohm M2 bias resistors the collapse goes, and slow_hot falls to 649.8 MHz at 74.4%. The bias that puts tt near 600 MHz (about 20 uA) is about code 2 of the landed DAC, and tt spans 532 to 763 MHz from 8 to 65 uA, so the code needs a base current under a much smaller binary step (architecture, Risks). A review of this cell on the fixture (doc/design_review.rst, B1 to B7) found that its extra pull-up on VDD keeps the tank ringing while EN is low, that with the landed DAC its X current follows PTAT and moves code 2 at tt by -6.4% at -40 C, that the low range at code 15 swings 68.9% at slow_hot, and that a code moves the frequency about 6% at tt. Kicks were not run on this cell.
+   This is the first drive to reach 650 MHz at 75% swing at both slow corners without a latch at the top or the bottom bias, and at slow_cold it matches the bound's reach (677.9 MHz at x 0.66 against 676.4 MHz at x 0.61). It still misses the fixed point: the 600 MHz setting at tt costs 5.76 mW with the pull-up that slow_hot needs (4.63 mW without it, 3.5 mW for the bound), and slow_hot has only 2.9 MHz and 1.5 points of swing in hand. At the slow corners at 65 uA the swing collapses once during start-up (75 to 84 ns at slow_cold, 63 to 69 ns at slow_hot), when the pair reaches full swing before the X stage engages and M1's first peaks (about 17 mA) pull both phases low; it recovers by itself. With 10 kohm M2 bias resistors the collapse goes, and slow_hot falls to 649.8 MHz at 74.4%. The bias that puts tt near 600 MHz (about 20 uA) is about code 2 of the landed DAC, and tt spans 532 to 763 MHz from 8 to 65 uA, so the code needs a base current under a much smaller binary step (architecture, Risks). A review of this cell on the fixture (doc/design_review.rst, B1 to B7) found that its extra pull-up on VDD keeps the tank ringing while EN is low, that with the landed DAC its X current follows PTAT and moves code 2 at tt by -6.4% at -40 C, that the low range at code 15 swings 68.9% at slow_hot, and that a code moves the frequency about 6% at tt. Kicks were not run on this cell.
 
 What separates the ramp drive from the bound:
 
-- At the slow corners X's top is VDD less the loads' saturation voltage, 0.84 to 0.93 V, where the bound needs a gate peak of 0.96 to 1.01 V for 650 MHz, so the ramp needs more current and more pull-up for the same x. X's bottom is pinned at M2's foot, 0.1 to 0.35 V, so at fast_cold the lowest bias still leaves M1 conducting (x 0.63 at 20 uA with the 10 kohm foot), while the low range must fall to 550 MHz there.
+- At the slow corners X's top is VDD less the loads' saturation voltage, 0.84 to 0.93 V, where the bound needs a gate peak of 0.96 to 1.01 V for 650 MHz, so the ramp needs more current and more pull-up for the same x. X's bottom is pinned at M2's foot, 0.1 to 0.35 V, so at fast_cold the lowest bias still leaves M1 conducting (x 0.62 at 20 uA with the 10 kohm foot), while the low range must fall to 550 MHz there.
 - X's peak comes up to 230 ps before PC's falling crossing (and up to 45 ps after it at a few points), and even where it is on time M1's current leads. M1's gate-drain capacitance couples its own phase into X and moves the peak earlier, and after the crossing M1's drain falls into triode and its current collapses, so the fundamental of M1's current leads quadrature. At tt the ratio of loss to susceptance is 0.5 to 0.9, against 0.19 for the bound. Series resistors in M2's gates and neutralising capacitors from the opposite phase lower the loss, but lower x about as much.
 - The common mode of X and the phases is a loop through M1 and M2 with a latched state at both X nodes high. The shared foot breaks it only while the foot stays saturated, so it comes back where the phases' common mode drops (slow_hot with the mirror pull-up, fast_cold) and at low bias.
 - The X stage costs 0.4 to 2.0 mW, which the bound does not pay, and a pull-up strong enough for slow_hot costs more at tt than the 600 MHz setting allows.
