@@ -131,6 +131,39 @@ What separates the ramp drive from the bound:
 
 The first three bullets describe attempts 1 to 3. Attempt 4 removes the first and the third by coupling M1's gates from X with a restored floor, and its remaining gap is the loss: its loss per unit x is 1.5 times the bound's at slow_cold and 2.6 times at tt, because X rises over the whole time that M2 is off, so M1's gate passes its threshold from PC's peak onward (about 450 ps before the falling crossing at tt), and M1's current is cut after the crossing by its drain. Delaying X moves M1's conduction further into that triode region and costs x about as fast as it saves loss. Together with the pull-up, which is sized for slow_hot and drives tt to 104% swing (about 1.1 mW), this keeps the 600 MHz setting above 4.5 mW. The pull-up must follow the amplitude rather than the code: a feed that grows with the code starved M1 at slow_hot and relaxed in attempts 3 and 4. No state met the whole acceptance (650 MHz at 75% swing at both slow corners, no latch at any corner or bias, and the 600 MHz setting at tt at 4.5 mW), so the landed core keeps its tailed gyrator and the candidates stay on the fixture.
 
+### A pull-up that follows the amplitude
+
+Attempt 4 showed that the pull-up must follow the amplitude, so attempt 5 keeps its gyrator (fixture/gyrator_class_b2.sp) and changes the pair and the DAC. fixture/class_b3.sp runs it with the DAC in place of the ideal bench current (`dac=0` and `ibias` bring the ideal current back).
+
+- The pair (fixture/pair_regulated.sp) has 110 um PMOS devices behind one 300 um header. The header's gate LEVEL is set by a level loop. The higher of PC, PC_B and REF (0.62 of VDD, from an rhigh divider) takes a 30 uA tail, the phase devices' share of it is mirrored onto a hold capacitor against a fixed 15 uA, and so the swing settles where the upper phase spends half of each cycle above REF. While EN is low LEVEL sits at VDD, and the hold capacitor's lower plate falls with EN, which kicks LEVEL near VSS, so the pull-up is at full strength from the first cycle. This replaces attempt 4's 36 um on VDD, which was ungated (design review, B1).
+- The DAC (fixture/dac_ranged.sp) gives a 4.5 uA base from the fixed leg and 4.5 uA a code step in the high range. In the low range a second diode halves the step, since that range has only to reach the overlap. Its reference is a temperature-flat 20 uA (`ptat=1` gives the landed PTAT law).
+
+`signoff sim fixture/pcg_fixture.toml class_b3 --corner tt,slow_hot,slow_cold,fast_cold --at code=0,3,15 --at range_bit=0,1` and `--corner tt --at code=2,4`:
+
+| corner | high range code 0, 3, 15 (MHz) | low range code 0, 3, 15 (MHz) | swing, least (%) | code 15 high range: x, loss (mS), swing (%) |
+|---|---|---|---|---|
+| tt | 538.0, 596.3, 760.0 | 506.2, 525.3, 656.6 | 77.6 | 0.97, 5.31, 77.6 |
+| slow_hot | 515.0, 546.8, 651.7 | 483.4, 493.1, 576.0 | 72.2 (low range, code 0) | 0.58, 3.41, 76.5 |
+| slow_cold | 517.7, 535.9, 665.5 | 486.4, 488.5, 582.6 | 79.5 | 0.62, 3.49, 79.5 |
+| fast_cold | 562.8, 656.9, 866.0 | 530.6, 566.8, 739.8 | 77.6 | 1.35, 6.97, 77.6 |
+
+Every setting runs without a latch, both slow corners reach 650 MHz at code 15, code 0 of the low range stays below 550 MHz, and the ranges overlap by 61 to 177 MHz. At tt, codes 2, 3 and 4 give 566.9, 596.3 and 623.4 MHz, and code 3 draws 4.39 mW (0.53 mW in the X stage) against 5.76 mW for attempt 4. With the flat reference code 3 moves by -1.1% and -0.2% at -40 and 125 C at tt, -1.2% and +0.8% at ss and 1.08 V, and -0.2% and -2.3% at fast_cold (`--corner tt,slow_hot,slow_cold,fast_cold --at code=3 --at temp=-40,27,125`).
+
+Two figures miss. The least swing is 72.2% at slow_hot in the low range at code 0, and 74.0 and 74.7% at slow_hot in the low range at code 3 and the high range at code 0, because the level loop settles lower at 125 C, and the supply moves code 3 too far (`--corner tt,slow_hot,slow_cold,fast_cold --at code=3 --at vdd=1.08,1.2,1.32`):
+
+| corner | 1.08, 1.2, 1.32 V (MHz) | shift (%) |
+|---|---|---|
+| tt | 578.5, 596.3, 613.5 | -3.0, +2.9 |
+| slow_hot | 546.8, 560.2, 572.6 | -2.4, +2.2 |
+| slow_cold | 535.9, 551.8, 568.6 | -2.9, +3.0 |
+| fast_cold | 613.5, 635.4, 656.9 | -3.4, +3.4 |
+
+The landed core holds the same row at 1.8 to 2.1%, so this cell would land worse. The cause is M1's gate drive. X's top is VDD less the loads' saturation voltage, and M1's gate peak follows it (0.70, 0.77 and 0.83 V at tt), while the DAC's output rises about 5% for each 0.12 V (19.05, 20.17 and 21.20 uA). On the same fixture at tt with an ideal 20.17 uA IBIAS the shift is -2.1% and +1.8%, and with the X stage also on a fixed 1.2 V supply it is -0.5% and +0.1% (`--corner tt --at dac=0 --at ibias=20.17u --at vdd=1.08,1.2,1.32 --at split=0,1`). A cascode under the DAC's code legs was tried in hand runs of a copy of fixture/dac_ranged.sp and not kept. Biased from a long diode it left the legs in triode at slow_cold (code 15 gave 38 to 51 uA instead of 64), and it only moved the tt shift to -2.3% and +2.2%.
+
+Attempt 6 (fixture/class_b4.sp with fixture/gyrator_peak.sp) restores M1's gate peaks instead of its troughs, to TOP, the gate voltage at which a replica of M1 carries rep_units of IBIAS, so that M1's peak current follows the code and not VDD. At tt code 3 the supply shift falls to -0.8% and +0.7% (596.7, 601.8 and 606.0 MHz, `signoff sim fixture/pcg_fixture.toml class_b4 --corner tt --at code=3 --at vdd=1.08,1.32` and `--at code=3,6 --at drain_kohm=30,100`), but M1 now conducts from a higher trough (0.11 V against 0.08 V), its loss is 1.47 mS at x 0.25 against 1.03 mS at x 0.23 for attempt 5, and code 3 draws 5.05 mW at 601.8 MHz. With weaker restore resistors (100 kohm) the loss falls, but the gate troughs go to -0.05 to -0.22 V, below VSS, and x falls with them.
+
+So the level loop closes the tt power, and a drive whose gate peak is set by a replica closes the supply row, but no cell has both yet. The ideal stand-in for the X stage (a fixed supply and an ideal IBIAS) reaches +-0.5% on the same fixture, and the bound above reaches the 600 MHz setting at 3.52 mW. Neither attempt was built, and the landed core keeps its tailed gyrator.
+
 ## SBL load
 
 - The boost latch PMOS devices of sbl_buf and sbl_conv had their wells on VSS. Their sources sit on the phase, so the source junctions were forward-biased whenever the phase was high. The wells are now on the phase.
