@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). The fifth candidate (fixture/class_b3.sp, a level-regulated pull-up and a ranged DAC) was reviewed the same way, with time-domain probes of EN, code and range steps and shorts of the phases (L1 to L8). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -300,13 +300,13 @@ The plan was reviewed before any design work, and every finding was serious enou
      - serious
      - The fixture's acceptance is the range margin itself: high range code 15 at least 650 MHz at 75% swing at both slow corners.
      - fixture/class_b.sp prints the frequency, X's top and bottom and the time of M1A's gate peak after PC's falling crossing.
-     - printed, not met
+     - met on the fixture by attempt 8 (653.5 and 662.0 MHz at slow_hot and slow_cold, fixture/class_b6.sp), not built
    * - Z2
      - A PTAT X current moved a ramp drive by +11.5% and -5.2% about 27 C at a fixed code.
      - serious
      - The X current must be temperature-flat or lean against M1's threshold, with its law stated in the datasheet.
      - The drift rows, and the fixture at -40, 27 and 125 C at the 600 MHz code.
-     - not built, since no drive passed the fixture's first gate
+     - addressed on the fixture by attempt 8 (a temperature-flat reference), not built
    * - Z3
      - The power budget left out the drive, 0.5 to 0.75 mW at tt.
      - serious
@@ -324,31 +324,31 @@ The plan was reviewed before any design work, and every finding was serious enou
      - serious
      - The fixed point is iterated on the fixture with the real X stage at tt and both slow corners together.
      - fixture/class_b.sp and class_b2.sp, attempts 2 to 4: no state met the slow corners and the tt power together (doc/failures.md).
-     - pending
+     - met on the fixture by attempt 8 (fixture/class_b6.sp), not built
    * - B1
      - The 36 um extra PMOS pair sits on VDD with no header, so the 2 um clamps cannot hold the phases at VSS. With EN low the tank keeps ringing at 0.12 to 1.07 V peak to peak and draws 0.8 to 2.3 mA, and the phases sit at 0.40 to 0.65 V when EN rises, so the start direction is not fixed.
      - serious
      - The extra pull-up goes behind the pair's header or one of its own, and the swing is read again with the header's drop. Without the pair slow_cold swings only 63.5%.
      - The tuning bench's disabled currents and restart, and the fixture's EN toggle, once rebuilt.
-     - open, not built
+     - addressed on the fixture (attempts 5 and 8 put the whole pull-up behind one header), not built
    * - B2
      - The 600 MHz point at tt costs about 5.85 mW on the fixture (594.6 MHz at 5.58 mW, 615.4 MHz at 6.63 mW), and 6.13 mW at code 2 of the landed DAC, before the SBL load's own loss.
      - serious
      - None within this topology while the pull-up is sized for slow_hot. A pull-up that follows the amplitude is the open direction.
      - The power row at tt, once built.
-     - open, not built
+     - addressed on the fixture (attempt 8: 4.42 mW at 593.5 MHz), not built
    * - B3
      - The X stage's current follows the DAC's PTAT slope. At code 2 at tt the frequency moves -6.4% at -40 C and +5.0% at 125 C, against 6%, while a temperature-flat bias moves the same point -1.1% and -0.4%.
      - serious
      - The loads and M2's feet take a temperature-flat current, and PTAT stays with the pairs.
      - The drift rows, and the fixture with the real DAC at three temperatures.
-     - open, not built
+     - addressed on the fixture (attempts 5 and 8: a temperature-flat reference, code 3 within 1.7% over temperature), not built
    * - B4
      - In the low range at slow_hot, code 15 (76.2 uA) swings 68.9%, below the 70% row.
      - serious
      - Limit the top code's current when hot, since the high range needs only about 53 uA there, or add pull-up that tt can afford.
      - The swing row at every corner.
-     - open, not built
+     - addressed on the fixture (attempt 8 halves the code step in the low range, least swing 75.8%), not built
    * - B5
      - With the landed DAC a code moves the frequency about 35 MHz (6%) at tt, and the high range spans 531 to 784 MHz at tt over the DAC's current span, where a locking loop needs steps of a few MHz.
      - serious
@@ -365,5 +365,53 @@ The plan was reviewed before any design work, and every finding was serious enou
      - The X capacitor is drawn 1 by 1 um, below the kit's least cap_cmim side of 1.14 um, and the two M1 coupling capacitors take about 3,200 um², about three times both range capacitors.
      - minor
      - Draw the X capacitor at 1.14 um or more, and try a smaller coupling capacitor.
+     - DRC of the redrawn core.
+     - open, not built
+   * - L1
+     - A step from code 0 to 15 on the running generator collapses the swing to 0.023 V at slow_cold and 0.010 V at slow_hot (both X nodes near 0.9 V, both M1 on), with a second collapse at slow_hot and settling about 80 ns after the step. A step from 0 to 8 at slow_hot also collapses, and a step from 7 to 8 does not.
+     - serious
+     - The code current passes a 60 kohm and 0.2 pF low-pass in the DAC (fixture/class_b6.sp), which keeps at least 0.57 V peak to peak through the same step at both slow corners. 20 and 40 kohm, and a wider X common-mode clamp, did not remove the collapse.
+     - Probes of fixture/class_b6.sp with a pwl on the code bits (doc/failures.md, Supply compensation in the DAC). A code-step row, once built.
+     - addressed on the fixture, not built
+   * - L2
+     - From EN at code 15 at slow_cold the swing reaches 1.14 V peak to peak at 50 ns, then falls to 0.10 V at 68 ns and recovers at 72 ns, so full swing comes about 62 ns after EN.
+     - moderate
+     - The slow code current also delays the X stage at EN, and with it the swing at code 15 stays above 90% from 36 ns after EN at slow_cold with no collapse.
+     - Probes of fixture/class_b6.sp from EN; startup_ns and restart_ns of the tuning bench, once built.
+     - addressed on the fixture, not built
+   * - L3
+     - The enable kick dies. At slow_hot in the low range at code 0 the swing falls from 0.51 V at 10.3 ns to 0.001 V at 16.7 ns while LEVEL slews down, and full swing comes at 48 ns. The pairs have no net gain right after EN.
+     - moderate
+     - None yet. The start still reaches 90% within 42 ns at every probed setting, against 200 ns. The pair's start-up margin with a flat IPAIR must be shown on the start-up bench before the build lands.
+     - The start-up bench's margin and startup_ns, once built.
+     - open
+   * - L4
+     - With a cascode under the DAC's code legs, code 15 in the high range reaches only 646.6 MHz at slow_cold and 649.2 MHz at slow_hot, because the legs lose their headroom (50.9 uA at slow_cold against 74 uA intended).
+     - moderate
+     - The cascode was removed. Without it code 15 gives 63.7 uA and 665.5 MHz at slow_cold, and attempt 8 gives 662.0 and 653.5 MHz at the slow corners.
+     - fixture/class_b6.sp over all 16 codes at four corners.
+     - met on the fixture, not built
+   * - L5
+     - The swing at slow_hot is 74.8% at code 0 in the high range and 72.3% and 72.8% at codes 0 and 1 in the low range. The level loop settles between 72 and 85% depending on the corner.
+     - moderate
+     - REF's lower leg is partly rppd, so REF rises about 3% when hot, and the divider is set to 0.64 of VDD. The least swing is 75.8% over every code, range and corner, and code 3 at tt draws 4.42 mW.
+     - fixture/class_b6.sp over all 16 codes at four corners.
+     - met on the fixture, not built
+   * - L6
+     - Each range spans far more than 8% (539 to 745 MHz at tt in the high range), the steps near 600 MHz are about 24 MHz (4%), and the lowest codes barely move the frequency (0.5 MHz from code 0 to 1 at slow_cold).
+     - moderate
+     - None within four bits. The class-B gyrator's strength spreads about 2.5 times between fast_cold and slow_hot, so a DAC that reaches 650 MHz at slow_hot sweeps far past the range elsewhere. The steps at tt stay within the 600 MHz setting's half-step rule, and attempt 8's least step is 0.2 MHz at fast_cold.
+     - fixture/class_b6.sp over all 16 codes; the system bench's setting, once built.
+     - open
+   * - L7
+     - The supply moves code 3 by -2.89% and +2.76% at fast_cold and -2.66% and +2.46% at tt, within 0.1 to 0.3% of the 3% row.
+     - minor
+     - The DAC takes back a current that grows with VDD. Attempt 8 moves code 3 by at most 1.9% (slow_cold) over the supply and 1.7% over temperature.
+     - fixture/class_b6.sp at code 3 at 1.08, 1.2 and 1.32 V and at -40, 27 and 125 C; the drift rows, once built.
+     - met on the fixture, not built
+   * - L8
+     - The X capacitor is 1 by 1 um, below the kit's 1.14 um least cap_cmim side.
+     - minor
+     - 1.2 um in attempt 8.
      - DRC of the redrawn core.
      - open, not built

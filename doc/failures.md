@@ -162,7 +162,36 @@ The landed core holds the same row at 1.8 to 2.1%, so this cell would land worse
 
 Attempt 6 (fixture/class_b4.sp with fixture/gyrator_peak.sp) restores M1's gate peaks instead of its troughs, to TOP, the gate voltage at which a replica of M1 carries rep_units of IBIAS, so that M1's peak current follows the code and not VDD. At tt code 3 the supply shift falls to -0.8% and +0.7% (596.7, 601.8 and 606.0 MHz, `signoff sim fixture/pcg_fixture.toml class_b4 --corner tt --at code=3 --at vdd=1.08,1.32` and `--at code=3,6 --at drain_kohm=30,100`), but M1 now conducts from a higher trough (0.11 V against 0.08 V), its loss is 1.47 mS at x 0.25 against 1.03 mS at x 0.23 for attempt 5, and code 3 draws 5.05 mW at 601.8 MHz. With weaker restore resistors (100 kohm) the loss falls, but the gate troughs go to -0.05 to -0.22 V, below VSS, and x falls with them.
 
-So the level loop closes the tt power, and a drive whose gate peak is set by a replica closes the supply row, but no cell has both yet. The ideal stand-in for the X stage (a fixed supply and an ideal IBIAS) reaches +-0.5% on the same fixture, and the bound above reaches the 600 MHz setting at 3.52 mW. Neither attempt was built, and the landed core keeps its tailed gyrator.
+So the level loop closes the tt power, and a drive whose gate peak is set by a replica closes the supply row, but neither cell has both. The ideal stand-in for the X stage (a fixed supply and an ideal IBIAS) reaches +-0.5% on the same fixture, and the bound above reaches the 600 MHz setting at 3.52 mW.
+
+Attempt 7 (fixture/class_b5.sp with fixture/gyrator_clip.sp) keeps attempt 5's trough restore and instead clips X's top with a PMOS on each X node whose gate follows the same replica. The clip is soft, X's top still moves from 0.64 to 0.71 V over the supply, and the flat top moves X's peak 130 to 160 ps ahead of PC's falling crossing. At tt code 3 it gives 563.8, 572.1 and 579.7 MHz at 1.08, 1.2 and 1.32 V with a loss of 0.86 mS at x 0.12, about 6.9 mS per unit x against 4.5 for attempt 5 (`signoff sim fixture/pcg_fixture.toml class_b5 --corner tt --at code=3 --at vdd=1.08,1.2,1.32 --at rep_units=1,2`).
+
+### Supply compensation in the DAC
+
+Attempt 8 (fixture/class_b6.sp) is attempt 5 with three changes, made after the review of attempt 5 (doc/design_review.rst, L1 to L8).
+
+- The DAC (fixture/dac_compensated.sp) takes back from IBIAS a current that grows with VDD, set by 30 kohm of rppd from VDD into an NMOS diode, and its base is raised to hold code 3 near 600 MHz at tt. IBIAS at code 3 then falls from 20.65 to 18.76 uA from 1.08 to 1.32 V at tt, which cancels most of the X stage's own rise. rppd was chosen over rhigh because rhigh moves by -20% at 125 C and rppd by +2% (an operating-point run of both at tt).
+- The code current passes a 60 kohm and 0.2 pF low-pass before the output mirror. A step from code 0 to 15 on the running generator collapsed the swing to 0.03 V at slow_cold and 0.01 V at slow_hot without it (L1), because M1's loss rose faster than the level loop could open the header. With 20 and 40 kohm the collapse stayed, and with 100 kohm the frequency at code 15 needed 200 ns from EN to settle within 1% at slow_cold.
+- REF's lower leg is 70% rhigh and 30% rppd by resistance, so REF rises about 3% at 125 C, and the divider is set to 0.64 of VDD. The detector alone settled the swing 8 points lower at slow_hot than at tt (L5). The X capacitor is 1.2 um (L8).
+
+`signoff sim fixture/pcg_fixture.toml class_b6 --corner tt,slow_hot,slow_cold,fast_cold --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at range_bit=0,1` (128 runs, 0.1 CPU s per simulated ns):
+
+| corner | high range code 0, 3, 15 (MHz) | low range code 0, 15 (MHz) | overlap (MHz) | least swing (%) | least step (MHz) |
+|---|---|---|---|---|---|
+| tt | 538.0, 593.5, 756.4 | 506.3, 651.9 | 113.9 | 78.8 | 2.9 |
+| slow_hot | 518.8, 562.9, 653.5 | 488.0, 581.1 | 62.3 | 75.8 | 3.5 |
+| slow_cold | 517.8, 548.0, 662.0 | 486.7, 583.0 | 65.2 | 78.6 | 1.2 |
+| fast_cold | 561.4, 607.5, 851.0 | 529.0, 712.0 | 150.6 | 79.7 | 0.2 |
+
+The frequency rises with the code over all 16 codes in both ranges at every corner, both slow corners reach 650 MHz at code 15 at 77.1 and 78.6% swing, and no setting latches. At tt codes 2, 3 and 4 give 566.3, 593.5 and 619.4 MHz, and code 3 draws 4.42 mW, 0.52 mW of it in the X stage. Code 3 moves by these amounts (`--corner tt,slow_hot,slow_cold,fast_cold --at code=3 --at vdd=1.08,1.2,1.32` and `--corner tt,slow_hot,fast_cold --at code=3 --at temp=-40,27,125`):
+
+| corner | 1.08, 1.2, 1.32 V (%) | -40, 125 C at the corner's supply (%) |
+|---|---|---|
+| tt | -1.2, +0.5 | -1.5, +0.4 |
+| slow_hot and slow_cold (ss, 1.08 V) | -1.4, +0.8 at 125 C; -1.9, +1.2 at -40 C | -1.7, +1.0 |
+| fast_cold (ff, 1.32 V) | -0.6, -0.2 | -1.1, +0.0 |
+
+Time-domain probes of the same deck with pwl sources on EN and the code bits (outside the repository) gave these. A step from code 0 to 15 in the high range keeps at least 0.57 V peak to peak at slow_cold and 0.58 V at slow_hot and settles within 0.5% 107 to 123 ns after the step. From EN at code 15 the swing stays above 90% of its final value from 36 ns after EN at slow_cold, 38 ns at fast_cold and 16 ns at tt, and the frequency stays within 1% of its final value from 142, 89 and 105 ns after EN. The lowest codes barely move the frequency (0.2 MHz from code 0 to 1 in the low range at fast_cold), because the supply branch takes back most of the base there. The start-up margin of the pair with a flat IPAIR, the kicks and mismatch were not run on the fixture. A second review of this cell is in doc/design_review.rst.
 
 ## SBL load
 
