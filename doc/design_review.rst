@@ -382,9 +382,9 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - L3
      - The enable kick dies. At slow_hot in the low range at code 0 the swing falls from 0.51 V at 10.3 ns to 0.001 V at 16.7 ns while LEVEL slews down, and full swing comes at 48 ns. The pairs have no net gain right after EN.
      - moderate
-     - None yet. The start still reaches 90% within 42 ns at every probed setting, against 200 ns. The pair's start-up margin with a flat IPAIR must be shown on the start-up bench before the build lands.
-     - The start-up bench's margin and startup_ns, once built.
-     - open
+     - None yet. The start still reaches 90% within 42 ns at every probed setting, against 200 ns, and on attempt 8 the pairs' conductance at the DC point is at least 2.26 times the rest of the tank's loss over all 32 settings at slow_hot (4.22 to 7.27 elsewhere) with the flat IPAIR.
+     - fixture/startup_b6.sp at four corners; the start-up bench's margin and startup_ns, once built.
+     - open, the kick itself
    * - L4
      - With a cascode under the DAC's code legs, code 15 in the high range reaches only 646.6 MHz at slow_cold and 649.2 MHz at slow_hot, because the legs lose their headroom (50.9 uA at slow_cold against 74 uA intended).
      - moderate
