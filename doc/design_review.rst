@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). The fifth candidate (fixture/class_b3.sp, a level-regulated pull-up and a ranged DAC) was reviewed the same way, with time-domain probes of EN, code and range steps and shorts of the phases (L1 to L8). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). The fifth candidate (fixture/class_b3.sp, a level-regulated pull-up and a ranged DAC) was reviewed the same way, with time-domain probes of EN, code and range steps and shorts of the phases (L1 to L8). The eighth (fixture/class_b6.sp), which adds supply compensation and a code low-pass to the DAC, was reviewed the same way (M1 to M7). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -414,4 +414,46 @@ The plan was reviewed before any design work, and every finding was serious enou
      - minor
      - 1.2 um in attempt 8.
      - DRC of the redrawn core.
+     - open, not built
+   * - M1
+     - With the landed PTAT IREF the 600 MHz setting moves -8.4% at -40 C and +8.9% at 125 C at tt (543.9, 593.5 and 646.6 MHz), because the DAC mirrors IREF straight into the base and the code legs. With a flat IREF it moves -1.5% and +0.4%.
+     - serious
+     - IREF becomes temperature-flat at the IP's port, which the datasheet must state, since the X current must not follow PTAT. The pairs' DC-point margin with a flat IPAIR is 2.26 at slow_hot (fixture/startup_b6.sp). Deriving a flat current inside the DAC from a PTAT IREF is the alternative.
+     - The drift rows, and fixture/class_b6.sp at -40, 27 and 125 C with ptat=0 and 1.
+     - open, not built
+   * - M2
+     - The supply branch takes back more than the base at fast_cold, so IBIAS is 0.003, 0.023 and 0.37 uA at codes 0, 1 and 2 in the low range with a PTAT IREF, and code 2 runs below code 1 (529.67 against 529.77 MHz). With a flat IREF code 0 leaves 1.66 uA, and code 0 to 1 moves 0.14 MHz.
+     - serious
+     - The compensation by subtraction follows rppd's process spread and the diode's threshold, so it cannot be both large enough at tt and small enough at fast_cold with bcs resistors. The X stage on its own supply, held below VDD above about 1.1 V, reached +-0.5% on the fixture with an ideal source (doc/failures.md), and is the open direction. A smaller step is to scale the taken-back current with the base.
+     - fixture/class_b6.sp at fast_cold over codes 0 to 2 with ptat=0 and 1.
+     - open, not built
+   * - M3
+     - EN rising again 30 ns after it fell starts from the wrong state. The slew node DSUM_F is 0.83 V at slow_cold against 1.08 V from a cold start, and KICK is 0.90 to 0.97 V, so LEVEL kicks only to 0.37 V. The swing overshoots to 104%, both phases then fall (PC mean 0.055 V), the swing holds near 10% for about 15 ns, and full swing returns 74 ns after EN against 40 ns from a cold start.
+     - serious
+     - Reset DSUM_F to VDD with its own EN switch rather than through the slew resistor, and recharge KICK with a stronger device, with LEVEL's own clamp holding it at VDD.
+     - A re-enable probe of fixture/class_b6.sp; restart_ns of the tuning bench, once built.
+     - open, not built
+   * - M4
+     - A cold start dips after first reaching 90%. At slow_hot the swing reaches 94%, then the common mode falls to 0.19 V and the swing dips to 47.8% when ENG asserts, and stays above 90% only from about 68 ns. The frequency needs 105 ns at tt and 137 ns at slow_cold to settle within 1%.
+     - moderate
+     - Engage the X stage later in the start or ramp it more slowly, and size the tuning bench's settle windows for this core.
+     - startup_ns and the settle check of the tuning bench, once built.
+     - open, not built
+   * - M5
+     - A step from code 0 to 15 still dips the swing to 55.1% at slow_hot and 54.9% at slow_cold in the high range (64.8% at slow_hot in the low range), with ENG high throughout, and settles within 1% in 94 to 112 ns.
+     - moderate
+     - Size the code low-pass against the level loop's bandwidth, or step the code one bit at a time in the locking loop.
+     - A code-step probe of fixture/class_b6.sp; a code-step row, once built.
+     - open, not built
+   * - M6
+     - The tuning law is uneven. The step near 600 MHz at tt is 27 MHz (593.35 and 619.39 MHz at codes 3 and 4), steps reach 37 MHz at fast_cold, code 15 at fast_cold runs at 851 MHz and 19.1 mW, and code 3's 4.42 mW leaves 0.08 mW to the fixture's 4.5 mW while code 4 costs 5.74 mW. slow_hot reaches 653.5 MHz at code 15 with LEVEL at 0.149 V, close to its end.
+     - minor
+     - As L6. A DAC whose current tracks the gyrator's strength over process is the direction.
+     - fixture/class_b6.sp over all 16 codes.
+     - open, not built
+   * - M7
+     - At slow_hot in the low range at code 0 the swing dips to 60% for one 5 ns window when VDD falls back by 0.1 V.
+     - minor
+     - None yet. The level loop's response to a supply step is to be sized with the kick rows.
+     - A supply-step probe of fixture/class_b6.sp.
      - open, not built

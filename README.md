@@ -69,7 +69,7 @@ The logic runs once, with no process corner (doc/logic.md). The testbench around
 
 The drawn core passes DRC and LVS and swings 93.1%, 83.0%, 100.7% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
 
-What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). On the lumped fixture an M1 of 100 um a side on VSS reaches 647 MHz at slow_cold and 670 MHz at slow_hot when an ideal quadrature source drives its gates to about 1.0 V (`make bound`), so the drive sets the limit. Four attempts at a current-defined ramp drive from PMOS mirror loads and M2 followed (`make class-b` and fixture/class_b2.sp). The fourth couples M1's gates from X with a restored floor and reaches 677.9 MHz at slow_cold and 652.9 MHz at slow_hot at 83 and 76.5% swing without a latch, but with the pull-up that slow_hot needs its 600 MHz setting at tt costs 5.76 mW on the fixture. The fifth puts the pull-up behind a header set by a level loop and gives the DAC a base current (`make class-b3`), but its frequency at the 600 MHz code moves 3.0 to 3.4% over the supply. The eighth (fixture/class_b6.sp) also takes back from the DAC a current that grows with VDD and passes the code current through a low-pass. On the fixture it reaches 653.5 and 662.0 MHz at the slow corners at code 15, runs its 600 MHz setting at tt at 4.42 mW and moves that code by at most 1.9% over the supply, with every code rising in both ranges at every corner. Its cells, layout and extraction are not built yet, so the landed core keeps its tailed gyrator. The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
+What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). On the lumped fixture an M1 of 100 um a side on VSS reaches 647 MHz at slow_cold and 670 MHz at slow_hot when an ideal quadrature source drives its gates to about 1.0 V (`make bound`), so the drive sets the limit. Four attempts at a current-defined ramp drive from PMOS mirror loads and M2 followed (`make class-b` and fixture/class_b2.sp). The fourth couples M1's gates from X with a restored floor and reaches 677.9 MHz at slow_cold and 652.9 MHz at slow_hot at 83 and 76.5% swing without a latch, but with the pull-up that slow_hot needs its 600 MHz setting at tt costs 5.76 mW on the fixture. The fifth puts the pull-up behind a header set by a level loop and gives the DAC a base current (`make class-b3`), but its frequency at the 600 MHz code moves 3.0 to 3.4% over the supply. The eighth (fixture/class_b6.sp) also takes back from the DAC a current that grows with VDD and passes the code current through a low-pass. On the fixture it reaches 653.5 and 662.0 MHz at the slow corners at code 15, runs its 600 MHz setting at tt at 4.42 mW and moves that code by at most 1.9% over the supply, with every code rising in both ranges at every corner. Its review found that a PTAT IREF moves that code by 8.9%, that the compensation drives IBIAS to zero at fast_cold and that a quick re-enable nearly collapses the swing, so no cells are built yet and the landed core keeps its tailed gyrator. The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
 
 The swings and currents above are defined as follows:
 

@@ -191,7 +191,7 @@ The frequency rises with the code over all 16 codes in both ranges at every corn
 | slow_hot and slow_cold (ss, 1.08 V) | -1.4, +0.8 at 125 C; -1.9, +1.2 at -40 C | -1.7, +1.0 |
 | fast_cold (ff, 1.32 V) | -0.6, -0.2 | -1.1, +0.0 |
 
-Time-domain probes of the same deck with pwl sources on EN and the code bits (outside the repository) gave these. A step from code 0 to 15 in the high range keeps at least 0.57 V peak to peak at slow_cold and 0.58 V at slow_hot and settles within 0.5% 107 to 123 ns after the step. From EN at code 15 the swing stays above 90% of its final value from 36 ns after EN at slow_cold, 38 ns at fast_cold and 16 ns at tt, and the frequency stays within 1% of its final value from 142, 89 and 105 ns after EN. The lowest codes barely move the frequency (0.2 MHz from code 0 to 1 in the low range at fast_cold), because the supply branch takes back most of the base there. At the DC point with EN high the pairs' conductance is 4.22, 2.26, 4.90 and 7.27 times the rest of the tank's loss at tt, slow_hot, slow_cold and fast_cold, the least over all 32 settings (fixture/startup_b6.sp, the start-up bench's method on this fixture, `signoff sim fixture/pcg_fixture.toml startup_b6 --corner tt,slow_hot,slow_cold,fast_cold`), against 2.08 at slow_hot for the landed core with its PTAT IPAIR. The tuning bench's kicks, applied the same way to the fixture in a probe copy (the 400 uA common-mode step at 201 ns and the 400 ohm load at 228 ns, codes 0 and 15 in both ranges at four corners), gave common-mode decays of 7.7 to 26.5 ns and swing recoveries of 2.7 to 31.8 ns, the slowest at code 0 (the common mode at slow_cold and fast_cold, the swing at slow_hot in the low range). Ten of the sixteen common-mode decays and one swing recovery end later than three periods before the next kick or the end of the record, which the tuning bench reads as no figure, so its kick windows must grow for this core. Mismatch was not run on the fixture. A second review of this cell is in doc/design_review.rst.
+Time-domain probes of the same deck with pwl sources on EN and the code bits (outside the repository) gave these. A step from code 0 to 15 in the high range keeps at least 0.57 V peak to peak at slow_cold and 0.58 V at slow_hot and settles within 0.5% 107 to 123 ns after the step. From EN at code 15 the swing stays above 90% of its final value from 36 ns after EN at slow_cold, 38 ns at fast_cold and 16 ns at tt, and the frequency stays within 1% of its final value from 142, 89 and 105 ns after EN. The lowest codes barely move the frequency (0.2 MHz from code 0 to 1 in the low range at fast_cold), because the supply branch takes back most of the base there. At the DC point with EN high the pairs' conductance is 4.22, 2.26, 4.90 and 7.27 times the rest of the tank's loss at tt, slow_hot, slow_cold and fast_cold, the least over all 32 settings (fixture/startup_b6.sp, the start-up bench's method on this fixture, `signoff sim fixture/pcg_fixture.toml startup_b6 --corner tt,slow_hot,slow_cold,fast_cold`), against 2.08 at slow_hot for the landed core with its PTAT IPAIR. The tuning bench's kicks, applied the same way to the fixture in a probe copy (the 400 uA common-mode step at 201 ns and the 400 ohm load at 228 ns, codes 0 and 15 in both ranges at four corners), gave common-mode decays of 7.7 to 26.5 ns and swing recoveries of 2.7 to 31.8 ns, the slowest at code 0 (the common mode at slow_cold and fast_cold, the swing at slow_hot in the low range). Ten of the sixteen common-mode decays and one swing recovery end later than three periods before the next kick or the end of the record, which the tuning bench reads as no figure, so its kick windows must grow for this core. Mismatch was not run on the fixture. The review of this cell (doc/design_review.rst, M1 to M7) found three serious faults, so it is not built. With the landed PTAT IREF the X current follows PTAT and code 3 moves -8.4% and +8.9% over temperature, so IREF must become temperature-flat at the port. At fast_cold with bcs resistors the supply branch takes back more than the base, so IBIAS reaches zero at the lowest codes, which shows that compensation by subtraction cannot hold over process. And EN rising again 30 ns after it fell finds the slow code node and KICK still discharged, and the swing holds near 10% for about 15 ns. The open direction for the supply row is the X stage on its own supply, held below VDD above about 1.1 V, which reached +-0.5% with an ideal source on the same fixture.
 
 ## SBL load
 
