@@ -134,7 +134,7 @@ The core is drawn by a script. `make layout` writes build/layout/pcg_core.gds an
 | crossings/ | the crossing corners, outside CI |
 | plots/ | the configuration and the script that make the datasheet's pictures, outside CI |
 | steps/ | the configuration of the range step at the four corners, on the schematic core, outside CI |
-| fixture/ | the configuration of the lumped fixture, which runs the core cell by cell on an ideal load at the four corners, outside CI, with the ideal-drive bound (bound.sp) and the class-B candidates with their ramp drives (class_b.sp with gyrator_class_b.sp, class_b2.sp with gyrator_class_b2.sp, class_b3.sp with pair_regulated.sp and dac_ranged.sp, class_b4.sp with gyrator_peak.sp, class_b5.sp with gyrator_clip.sp, class_b6.sp with pair_level.sp and dac_compensated.sp, and startup_b6.sp, the start-up bench's DC-point margin on the last of them) on the same fixture |
+| fixture/ | the configuration of the lumped fixture, which runs the core cell by cell on an ideal load at the four corners, outside CI, with the ideal-drive bound (bound.sp) and the class-B candidates with their ramp drives (class_b.sp with gyrator_class_b.sp, class_b2.sp with gyrator_class_b2.sp, class_b3.sp with pair_regulated.sp and dac_ranged.sp, class_b4.sp with gyrator_peak.sp, class_b5.sp with gyrator_clip.sp, class_b6.sp with pair_level.sp and dac_compensated.sp, class_b7.sp with x_supply.sp, and startup_b6.sp, the start-up bench's DC-point margin on the last of them) on the same fixture |
 | tools/ | ngrun, which runs a deck by hand at tt; merge_fingers.py, which merges the parallel fingers of the extracted core for simulation (`make extract`); phase_wiring.py, which sums the wiring capacitance of PC and PC_B |
 | rtl/ | pcg_bist in SystemVerilog |
 | flow/ | the OpenROAD flow script of pcg_bist, its configuration, constraints and the reader of its reports |
