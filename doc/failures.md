@@ -193,7 +193,9 @@ The frequency rises with the code over all 16 codes in both ranges at every corn
 
 Time-domain probes of the same deck with pwl sources on EN and the code bits (outside the repository) gave these. A step from code 0 to 15 in the high range keeps at least 0.57 V peak to peak at slow_cold and 0.58 V at slow_hot and settles within 0.5% 107 to 123 ns after the step. From EN at code 15 the swing stays above 90% of its final value from 36 ns after EN at slow_cold, 38 ns at fast_cold and 16 ns at tt, and the frequency stays within 1% of its final value from 142, 89 and 105 ns after EN. The lowest codes barely move the frequency (0.2 MHz from code 0 to 1 in the low range at fast_cold), because the supply branch takes back most of the base there. At the DC point with EN high the pairs' conductance is 4.22, 2.26, 4.90 and 7.27 times the rest of the tank's loss at tt, slow_hot, slow_cold and fast_cold, the least over all 32 settings (fixture/startup_b6.sp, the start-up bench's method on this fixture, `signoff sim fixture/pcg_fixture.toml startup_b6 --corner tt,slow_hot,slow_cold,fast_cold`), against 2.08 at slow_hot for the landed core with its PTAT IPAIR. The tuning bench's kicks, applied the same way to the fixture in a probe copy (the 400 uA common-mode step at 201 ns and the 400 ohm load at 228 ns, codes 0 and 15 in both ranges at four corners), gave common-mode decays of 7.7 to 26.5 ns and swing recoveries of 2.7 to 31.8 ns, the slowest at code 0 (the common mode at slow_cold and fast_cold, the swing at slow_hot in the low range). Ten of the sixteen common-mode decays and one swing recovery end later than three periods before the next kick or the end of the record, which the tuning bench reads as no figure, so its kick windows must grow for this core. Mismatch was not run on the fixture. The review of this cell (doc/design_review.rst, M1 to M7) found three serious faults, so it is not built. With the landed PTAT IREF the X current follows PTAT and code 3 moves -8.4% and +8.9% over temperature, so IREF must become temperature-flat at the port. At fast_cold with bcs resistors the supply branch takes back more than the base, so IBIAS reaches zero at the lowest codes, which shows that compensation by subtraction cannot hold over process. And EN rising again 30 ns after it fell finds the slow code node and KICK still discharged, and the swing holds near 10% for about 15 ns. The open direction for the supply row is the X stage on its own supply, held below VDD above about 1.1 V, which reached +-0.5% with an ideal source on the same fixture.
 
-Attempt 9 (fixture/class_b7.sp with fixture/x_supply.sp) is a first cut of that direction. The DAC loses its supply branch (4.5 uA base), and the X stage takes its supply from a PMOS pass device whose gate is driven by a five-transistor error amplifier comparing half the rail with REFX, an ideal 0.55 V in this cut. The rail sits at 1.05, 1.08 and 1.09 V at 1.08, 1.2 and 1.32 V, in dropout at the low end. With the DAC on VDD, code 5 at tt moves -2.2% and +1.6% (587.4, 600.6 and 610.5 MHz), because IBIAS still rises about 7% from one supply to the next. With the DAC also on the rail (`dac_rail=1`) it moves -1.5% and +0.7% at tt, -1.7% and +1.0% at slow_cold and -2.3% and +0.9% at fast_cold (`signoff sim fixture/pcg_fixture.toml class_b7 --corner tt,slow_cold,fast_cold --at code=5 --at vdd=1.08,1.2,1.32 --at dac_rail=1 --at refx=0.55`). What is left comes from the dropout at 1.08 V and from the phases' swing, which follows VDD and drives M2. The rail's reference, its start-up with the DAC on the rail, its stability and the rest of the acceptance were not run, and the cell was not reviewed.
+Attempt 9 (fixture/class_b7.sp with fixture/x_supply.sp) is a first cut of that direction. The DAC loses its supply branch (4.5 uA base), and the X stage takes its supply from a PMOS pass device whose gate is driven by a five-transistor error amplifier comparing half the rail with REFX, an ideal 0.55 V in this cut. The rail sits at 1.05, 1.08 and 1.09 V at 1.08, 1.2 and 1.32 V, in dropout at the low end. With the DAC on VDD, code 5 at tt moves -2.2% and +1.6% (587.4, 600.6 and 610.5 MHz), because IBIAS still rises about 7% from one supply to the next. With the DAC also on the rail (`dac_rail=1`) it moves -1.5% and +0.7% at tt, -1.7% and +1.0% at slow_cold and -2.3% and +0.9% at fast_cold (`signoff sim fixture/pcg_fixture.toml class_b7 --corner tt,slow_cold,fast_cold --at code=5 --at vdd=1.08,1.2,1.32 --at dac_rail=1 --at refx=0.55`). What is left comes from the dropout at 1.08 V and from the phases' swing, which follows VDD and drives M2. These figures came from an ideal REFX and were run before the reference below was added.
+
+The reference was then drawn: an eighth of IREF through a mirror from VDD into 215 kohm of rppd, which sets the rail near 1.05 V at tt, 1.01 to 1.07 V at the slow corners and 0.92 to 0.99 V at fast_cold. Code 3 then moves -1.4% and +1.0% at tt, -0.9% and +1.1% at slow_cold and -1.1% and +0.9% at fast_cold over the supply, with no branch that can take IBIAS to zero (`signoff sim fixture/pcg_fixture.toml class_b7 --corner tt,slow_cold,fast_cold --at code=3 --at vdd=1.08,1.2,1.32`). The lower rail costs reach and power. Code 15 in the high range gives 640.7 MHz at slow_hot and 647.4 MHz at slow_cold, under the 650 MHz margin, and the code nearest 600 MHz at tt is code 4 at 602.3 MHz and 4.80 mW, 0.70 mW of it in the X stage (`--corner tt,slow_hot,slow_cold,fast_cold --at code=0,15 --at range_bit=0,1` and `--corner tt --at code=4,5`). The reference still rises about 3% from 1.08 to 1.32 V. A rail held at about 1.1 V, in dropout at the slow corners, is the next step. Its stability, start-up, kicks and the re-enable of M3 were not run, and the cell was not reviewed.
 
 ## SBL load
 
