@@ -195,7 +195,7 @@ Time-domain probes of the same deck with pwl sources on EN and the code bits (ou
 
 Attempt 9 (fixture/class_b7.sp with fixture/x_supply.sp) is a first cut of that direction. The DAC loses its supply branch (4.5 uA base), and the X stage takes its supply from a PMOS pass device whose gate is driven by a five-transistor error amplifier comparing half the rail with REFX, an ideal 0.55 V in this cut. The rail sits at 1.05, 1.08 and 1.09 V at 1.08, 1.2 and 1.32 V, in dropout at the low end. With the DAC on VDD, code 5 at tt moves -2.2% and +1.6% (587.4, 600.6 and 610.5 MHz), because IBIAS still rises about 7% from one supply to the next. With the DAC also on the rail (`dac_rail=1`) it moves -1.5% and +0.7% at tt, -1.7% and +1.0% at slow_cold and -2.3% and +0.9% at fast_cold (`signoff sim fixture/pcg_fixture.toml class_b7 --corner tt,slow_cold,fast_cold --at code=5 --at vdd=1.08,1.2,1.32 --at dac_rail=1 --at refx=0.55`). What is left comes from the dropout at 1.08 V and from the phases' swing, which follows VDD and drives M2. These figures came from an ideal REFX and were run before the reference below was added.
 
-The reference was then drawn: an eighth of IREF through a mirror from VDD into 215 kohm of rppd, which sets the rail near 1.05 V at tt, 1.01 to 1.07 V at the slow corners and 0.92 to 0.99 V at fast_cold. Code 3 then moves -1.4% and +1.0% at tt, -0.9% and +1.1% at slow_cold and -1.1% and +0.9% at fast_cold over the supply, with no branch that can take IBIAS to zero (`signoff sim fixture/pcg_fixture.toml class_b7 --corner tt,slow_cold,fast_cold --at code=3 --at vdd=1.08,1.2,1.32`). The lower rail costs reach and power. Code 15 in the high range gives 640.7 MHz at slow_hot and 647.4 MHz at slow_cold, under the 650 MHz margin, and the code nearest 600 MHz at tt is code 4 at 602.3 MHz and 4.80 mW, 0.70 mW of it in the X stage (`--corner tt,slow_hot,slow_cold,fast_cold --at code=0,15 --at range_bit=0,1` and `--corner tt --at code=4,5`). The reference still rises about 3% from 1.08 to 1.32 V. A rail held at about 1.1 V, in dropout at the slow corners, is the next step. Its stability, start-up, kicks and the re-enable of M3 were not run, and the cell was not reviewed.
+The reference was then drawn: an eighth of IREF through a mirror from VDD into 215 kohm of rppd, which sets the rail near 1.05 V at tt, 1.01 to 1.07 V at the slow corners and 0.92 to 0.99 V at fast_cold. Code 3 then moves -1.4% and +1.0% at tt, -0.9% and +1.1% at slow_cold and -1.1% and +0.9% at fast_cold over the supply, with no branch that can take IBIAS to zero (`signoff sim fixture/pcg_fixture.toml class_b7 --corner tt,slow_cold,fast_cold --at code=3 --at vdd=1.08,1.2,1.32`). The lower rail costs reach and power. Code 15 in the high range gives 640.7 MHz at slow_hot and 647.4 MHz at slow_cold, under the 650 MHz margin, and the code nearest 600 MHz at tt is code 4 at 602.3 MHz and 4.80 mW, 0.70 mW of it in the X stage (`--corner tt,slow_hot,slow_cold,fast_cold --at code=0,15 --at range_bit=0,1` and `--corner tt --at code=4,5`). The reference still rises about 3% from 1.08 to 1.32 V. With 240 kohm the rail sits at 1.16 V at tt and code 3 moves -2.5% and +1.5% (575.6, 590.5 and 599.6 MHz), while code 15 in the high range stays at 641.1 MHz at slow_hot, where the pass device leaves the rail at 1.01 V (`--at ref_kohm=228,240`). A 300 um pass device lifted that rail only to 1.05 V, and at slow_cold the same change left code 15 at 505.2 MHz with 40 uA of IBIAS, a state whose cause was not found (`--corner slow_hot,slow_cold --at code=15 --at ref_kohm=240 --at pass_width=300`). Its stability, start-up, kicks and the re-enable of M3 were not run, and the cell was not reviewed.
 
 ## SBL load
 
