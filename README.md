@@ -104,6 +104,8 @@ Every ngspice run uses one thread: ngspice here is built with OpenMP and runs tw
 
 The planted faults (DAC bench, start-up bench and logic bench) took 161 s of wall time together, against 1,072 s when the DAC-leg fault reran the model bench, and the core's own configuration took 381 s for its core bench. The model bench printed 772, 673, 657 and 799 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold, which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
+The whole `.ci/run` on a clean clone of 5b02777, whose benches, configurations and sources in CI are those of ce7cc91, took 41.3 minutes of wall time and 203.8 CPU minutes of user time (1.0 minute of system time), over the 200-minute budget. The same sums of run times were tuning 1,985 s, phase 1,614 s, drift 1,316 s, gyrator 1,271 s, system 663 s, startup 459 s and dac 6 s, 12 to 28% above the run of ce7cc91 for identical decks, and the faults took 195 s. The budget is therefore met or missed by the host's speed alone, and ci_time is back on signoff/pending until the records are shortened.
+
 ## Running
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (read_slang built in) and KLayout, OpenVAF, python3 with numpy and scipy, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
