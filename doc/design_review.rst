@@ -424,7 +424,7 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - M2
      - The supply branch takes back more than the base at fast_cold, so IBIAS is 0.003, 0.023 and 0.37 uA at codes 0, 1 and 2 in the low range with a PTAT IREF, and code 2 runs below code 1 (529.67 against 529.77 MHz). With a flat IREF code 0 leaves 1.66 uA, and code 0 to 1 moves 0.14 MHz.
      - serious
-     - The compensation by subtraction follows rppd's process spread and the diode's threshold, so it cannot be both large enough at tt and small enough at fast_cold with bcs resistors. The X stage on its own supply, held below VDD above about 1.1 V, reached +-0.5% on the fixture with an ideal source (doc/failures.md), and is the open direction. A smaller step is to scale the taken-back current with the base.
+     - The compensation by subtraction follows rppd's process spread and the diode's threshold, so it cannot be both large enough at tt and small enough at fast_cold with bcs resistors. The X stage on its own supply, held below VDD above about 1.1 V, reached +-0.5% on the fixture with an ideal source (doc/failures.md), and is the open direction. Attempt 9 (fixture/class_b7.sp) draws it with a real reference and holds code 3 within 1.4% over the supply at tt, slow_cold and fast_cold, but its rail costs reach (641 MHz at slow_hot at code 15), and it has not been reviewed. A smaller step is to scale the taken-back current with the base.
      - fixture/class_b6.sp at fast_cold over codes 0 to 2 with ptat=0 and 1.
      - open, not built
    * - M3
