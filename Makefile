@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl model test system logic flow signoff layout extract picture plots range-step fixture bound class-b class-b3 class-b6 crossings tuning-curve clean
+.PHONY: all rtl model test system logic flow signoff layout extract picture plots range-step fixture bound class-b class-b3 class-b6 class-b8 crossings tuning-curve clean
 
 all: rtl layout extract model
 
@@ -79,6 +79,10 @@ class-b3:
 # The eighth: supply compensation and a code low-pass in the DAC, a level reference that rises when hot
 class-b6:
 	signoff sim fixture/pcg_fixture.toml class_b6 --corner tt,slow_hot,slow_cold,fast_cold --at code=0,3,15 --at range_bit=0,1 -j $(JOBS) --out $(BUILD)/class_b6
+
+# The tenth: supply compensation taken from IREF, the slow code node and KICK reset on EN, X precharged until ENG
+class-b8:
+	signoff sim fixture/pcg_fixture.toml class_b8 --corner tt,slow_hot,slow_cold,fast_cold --at code=0,3,15 --at range_bit=0,1 -j $(JOBS) --out $(BUILD)/class_b8
 
 # The model bench at tt at three temperatures, drawn with its transistor points.
 tuning-curve: rtl layout extract model
