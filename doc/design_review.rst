@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). The fifth candidate (fixture/class_b3.sp, a level-regulated pull-up and a ranged DAC) was reviewed the same way, with time-domain probes of EN, code and range steps and shorts of the phases (L1 to L8). The eighth (fixture/class_b6.sp), which adds supply compensation and a code low-pass to the DAC, was reviewed the same way (M1 to M7). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). The fifth candidate (fixture/class_b3.sp, a level-regulated pull-up and a ranged DAC) was reviewed the same way, with time-domain probes of EN, code and range steps and shorts of the phases (L1 to L8). The eighth (fixture/class_b6.sp), which adds supply compensation and a code low-pass to the DAC, was reviewed the same way (M1 to M7). The tenth (fixture/class_b8.sp), which takes the compensation from IREF, resets the slow nodes on EN and precharges X, was reviewed the same way, with mismatch seeds, resistor corners, supply steps and short EN pulses (N1 to N8). Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -418,31 +418,31 @@ The plan was reviewed before any design work, and every finding was serious enou
    * - M1
      - With the landed PTAT IREF the 600 MHz setting moves -8.4% at -40 C and +8.9% at 125 C at tt (543.9, 593.5 and 646.6 MHz), because the DAC mirrors IREF straight into the base and the code legs. With a flat IREF it moves -1.5% and +0.4%.
      - serious
-     - IREF becomes temperature-flat at the IP's port, which the datasheet must state, since the X current must not follow PTAT. The pairs' DC-point margin with a flat IPAIR is 2.26 at slow_hot (fixture/startup_b6.sp). Deriving a flat current inside the DAC from a PTAT IREF is the alternative.
-     - The drift rows, and fixture/class_b6.sp at -40, 27 and 125 C with ptat=0 and 1.
-     - open, not built
+     - IREF becomes temperature-flat at the IP's port, which the datasheet must state, since the X current must not follow PTAT. The pairs' DC-point margin with a flat IPAIR is 2.26 at slow_hot (fixture/startup_b6.sp). Deriving a flat current inside the DAC from a PTAT IREF is the alternative. Attempt 10 (fixture/class_b8.sp) runs on a flat 20 uA IREF and moves code 3 by -1.0% and -0.1% at tt and at most 1.1% at ss and ff over temperature.
+     - The drift rows, and fixture/class_b6.sp at -40, 27 and 125 C with ptat=0 and 1. fixture/class_b8.sp at -40, 27 and 125 C.
+     - met on the fixture, not built
    * - M2
      - The supply branch takes back more than the base at fast_cold, so IBIAS is 0.003, 0.023 and 0.37 uA at codes 0, 1 and 2 in the low range with a PTAT IREF, and code 2 runs below code 1 (529.67 against 529.77 MHz). With a flat IREF code 0 leaves 1.66 uA, and code 0 to 1 moves 0.14 MHz.
      - serious
-     - The compensation by subtraction follows rppd's process spread and the diode's threshold, so it cannot be both large enough at tt and small enough at fast_cold with bcs resistors. The X stage on its own supply, held below VDD above about 1.1 V, reached +-0.5% on the fixture with an ideal source (doc/failures.md), and is the open direction. Attempt 9 (fixture/class_b7.sp) draws it with a real reference and holds code 3 within 1.4% over the supply at tt, slow_cold and fast_cold, but its rail costs reach (641 MHz at slow_hot at code 15), and it has not been reviewed. A smaller step is to scale the taken-back current with the base.
-     - fixture/class_b6.sp at fast_cold over codes 0 to 2 with ptat=0 and 1.
-     - open, not built
+     - The compensation by subtraction follows rppd's process spread and the diode's threshold, so it cannot be both large enough at tt and small enough at fast_cold with bcs resistors. The X stage on its own supply, held below VDD above about 1.1 V, reached +-0.5% on the fixture with an ideal source (doc/failures.md), and is the open direction. Attempt 9 (fixture/class_b7.sp) draws it with a real reference and holds code 3 within 1.4% over the supply at tt, slow_cold and fast_cold, but its rail costs reach (641 MHz at slow_hot at code 15), and it has not been reviewed. A smaller step is to scale the taken-back current with the base. Attempt 10 takes the compensation from the IREF node ahead of the reference diode, so every leg falls by the same fraction and no code can reach zero (IBIAS at code 0 is 6.6 uA at fast_cold). Code 3 moves by at most 1.7% over the supply.
+     - fixture/class_b6.sp at fast_cold over codes 0 to 2 with ptat=0 and 1. fixture/class_b8.sp at code 3 at 1.08, 1.2 and 1.32 V.
+     - met on the fixture, not built
    * - M3
      - EN rising again 30 ns after it fell starts from the wrong state. The slew node DSUM_F is 0.83 V at slow_cold against 1.08 V from a cold start, and KICK is 0.90 to 0.97 V, so LEVEL kicks only to 0.37 V. The swing overshoots to 104%, both phases then fall (PC mean 0.055 V), the swing holds near 10% for about 15 ns, and full swing returns 74 ns after EN against 40 ns from a cold start.
      - serious
-     - Reset DSUM_F to VDD with its own EN switch rather than through the slew resistor, and recharge KICK with a stronger device, with LEVEL's own clamp holding it at VDD.
-     - A re-enable probe of fixture/class_b6.sp; restart_ns of the tuning bench, once built.
-     - open, not built
+     - Reset DSUM_F to VDD with its own EN switch rather than through the slew resistor, and recharge KICK with a stronger device, with LEVEL's own clamp holding it at VDD. Attempt 10 does both, and EN rising 30 ns after it fell gives the same start as from cold at codes 0 and 15 at every corner. Lows of 2 to 8 ns still fail (N3).
+     - A re-enable probe of fixture/class_b6.sp; restart_ns of the tuning bench, once built. A re-enable probe of fixture/class_b8.sp.
+     - met on the fixture for a 30 ns low, not built
    * - M4
      - A cold start dips after first reaching 90%. At slow_hot the swing reaches 94%, then the common mode falls to 0.19 V and the swing dips to 47.8% when ENG asserts, and stays above 90% only from about 68 ns. The frequency needs 105 ns at tt and 137 ns at slow_cold to settle within 1%.
      - moderate
-     - Engage the X stage later in the start or ramp it more slowly, and size the tuning bench's settle windows for this core.
-     - startup_ns and the settle check of the tuning bench, once built.
+     - Engage the X stage later in the start or ramp it more slowly, and size the tuning bench's settle windows for this core. Attempt 10 precharges both X nodes to BIAS2 until ENG asserts. The dip at slow_hot at code 15 is now to 80%, and the swing stays above 90% from 60 ns after EN. The swing still overshoots the level loop by 18 to 35% on every start, and settles within 5% only 40 to 114 ns after EN (doc/failures.md, Compensation through the reference).
+     - startup_ns and the settle check of the tuning bench, once built. An EN probe of fixture/class_b8.sp.
      - open, not built
    * - M5
      - A step from code 0 to 15 still dips the swing to 55.1% at slow_hot and 54.9% at slow_cold in the high range (64.8% at slow_hot in the low range), with ENG high throughout, and settles within 1% in 94 to 112 ns.
      - moderate
-     - Size the code low-pass against the level loop's bandwidth, or step the code one bit at a time in the locking loop.
+     - Size the code low-pass against the level loop's bandwidth, or step the code one bit at a time in the locking loop. Unchanged in attempt 10 (47.9% at tt, 53.5% at slow_cold, 54.8% at slow_hot), see N8.
      - A code-step probe of fixture/class_b6.sp; a code-step row, once built.
      - open, not built
    * - M6
@@ -456,4 +456,52 @@ The plan was reviewed before any design work, and every finding was serious enou
      - minor
      - None yet. The level loop's response to a supply step is to be sized with the kick rows.
      - A supply-step probe of fixture/class_b6.sp.
+     - open, not built
+   * - N1
+     - The high range at code 15 at slow_hot has 4 to 5 MHz of margin over 650 MHz, and resistor spread, mismatch and IREF tolerance each exceed it. With ss transistors at 1.08 V and 125 C, typical resistors give 647.9 MHz and low-resistance resistors 634.4 MHz, below the specification's 640 MHz. IREF 5% low gives 649.6 MHz. Eight mismatch seeds give a mean of 652.0 MHz and a least of 639.1 MHz at slow_hot, and a least of 640.3 MHz at slow_cold. The M1 gate restore resistor (rhigh) is worth about 16 MHz of the resistor spread and the compensation resistor about 7 MHz.
+     - serious
+     - Raise the nominal reach at slow_hot to about 675 MHz (650 MHz plus three standard deviations), let the restore follow the replica's floor (rppd or a defined current) rather than a bare rhigh, and add typical and low-resistance resistors at slow_hot to the acceptance.
+     - fixture/class_b8.sp at slow_hot with res_typ and res_bcs, IREF at 19 uA, and eight mismatch seeds.
+     - open, not built
+   * - N2
+     - A supply ramp from 1.32 to 1.08 V in 10 ns leaves LEVEL at 0.69 to 0.73 V, since it is held against VSS and slews at 5 to 6 mV/ns. In the low range at code 0 the swing falls to 14.5% at slow_cold, 19.3% at slow_hot and 26.2% at fast_cold and stays below 70% for 34 to 45 ns. It recovers with an overshoot to about 90%.
+     - moderate
+     - Let LEVEL follow VDD while running, for example through a capacitor to VDD larger than the kick capacitor.
+     - A supply-step probe of fixture/class_b8.sp.
+     - open, not built
+   * - N3
+     - EN low for 3 or 8 ns at code 15 returns with the tank still ringing, so ENG asserts at once while the kick is partial (KICK at 0.87 V) and IBIAS rebuilds through DSUM_F. When IBIAS arrives M1's loss collapses the swing to 0.6 to 4% at tt and slow_cold for a few ns, with both X nodes and both M1 gates near 0.8 V and both phases near VSS (the Y3 state). The swing holds above 75% from about 87 ns. Lows of 15 and 100 ns do not collapse.
+     - moderate
+     - A least low time of EN inside the IP (a pulse stretcher that keeps the clamps on for at least 15 ns), or ENG held off for a fixed time after EN rises. EN lows of 2, 8 and 15 ns become rows.
+     - An EN-pulse probe of fixture/class_b8.sp.
+     - open, not built
+   * - N4
+     - The frequency at code 15 needs 117 ns at tt, 103 ns at slow_hot, 142.5 ns at slow_cold and 103 ns at fast_cold from EN to come within 1% of its value at 1 us, and 97 to 119 ns after a step from code 0 to 15. At slow_cold the fixture's 200 ns reading (667.4 MHz) is 0.7% under the settled 672.0 MHz.
+     - moderate
+     - Shorten the code low-pass at the start (a bypass of its resistor until ENG asserts brought the code-15 settle to 42 to 90 ns in a probe) and speed up the level loop, or budget about 150 ns a setting in the benches and in the locking loop.
+     - An EN probe of fixture/class_b8.sp read against 1 us records.
+     - open, not built
+   * - N5
+     - The plan still gives IREF as PTAT. With ptat=1 code 3 moves -8.3% and +8.2% over temperature at tt. The compensation takes 42% (ss, 1.08 V) to 73% (ff, 1.32 V, -40 C) of IREF, so an IREF error reaches IBIAS 1.7 to 3.6 times larger (IREF 5% low gives IBIAS 6.8% low at slow_hot). IPAIR now also follows the flat current.
+     - moderate
+     - State a temperature-flat IREF with a tolerance at the port, and take back a smaller share of it.
+     - fixture/class_b8.sp with ptat=1 and with IREF at 19 uA.
+     - open, not built
+   * - N6
+     - The compensation mirror XNCM is 50 mV out of saturation at ff with low-resistance resistors at 125 C and 1.32 V. No current reaches zero there (IBIAS at code 0 6.56 uA, IPAIR 17.2 uA against 30 uA nominal), and no target was shown to move.
+     - minor
+     - Lengthen or cascode XNCM when the share taken back is reduced (N5).
+     - An operating point of fixture/class_b8.sp at ff, 125 C, 1.32 V.
+     - open, not built
+   * - N7
+     - The staggered clamp release leaves at most 9 mV of differential in the first 3 ns, and at the slow corners the phases sit together near 0.55 V for 31 to 37 ns before the difference reaches 50 mV. The sign of the start changed between two identical enables in one run at slow_cold.
+     - minor
+     - A defined differential kick, for example releasing PC_B a few ns after PC has risen.
+     - An EN probe of fixture/class_b8.sp with two enables.
+     - open, not built
+   * - N8
+     - The least swing at slow_hot is 76.4%, and one of eight mismatch seeds gives 74.99% in the high range at code 15. A step from code 0 to 15 drops the swing to 47.9% at tt, 53.5% at slow_cold and 54.8% at slow_hot for about 30 ns, and a step from 0 to 7 to 69%.
+     - minor
+     - As M5, and more pull-up margin with N1.
+     - fixture/class_b8.sp with mismatch seeds; a code-step probe.
      - open, not built

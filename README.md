@@ -69,7 +69,7 @@ The logic runs once, with no process corner (doc/logic.md). The testbench around
 
 The drawn core passes DRC and LVS and swings 93.1%, 83.0%, 100.7% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
 
-What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). On the lumped fixture an M1 of 100 um a side on VSS reaches 647 MHz at slow_cold and 670 MHz at slow_hot when an ideal quadrature source drives its gates to about 1.0 V (`make bound`), so the drive sets the limit. Four attempts at a current-defined ramp drive from PMOS mirror loads and M2 followed (`make class-b` and fixture/class_b2.sp). The fourth couples M1's gates from X with a restored floor and reaches 677.9 MHz at slow_cold and 652.9 MHz at slow_hot at 83 and 76.5% swing without a latch, but with the pull-up that slow_hot needs its 600 MHz setting at tt costs 5.76 mW on the fixture. The fifth puts the pull-up behind a header set by a level loop and gives the DAC a base current (`make class-b3`), but its frequency at the 600 MHz code moves 3.0 to 3.4% over the supply. The eighth (fixture/class_b6.sp) also takes back from the DAC a current that grows with VDD and passes the code current through a low-pass. On the fixture it reaches 653.5 and 662.0 MHz at the slow corners at code 15, runs its 600 MHz setting at tt at 4.42 mW and moves that code by at most 1.9% over the supply, with every code rising in both ranges at every corner. Its review found that a PTAT IREF moves that code by 8.9%, that the compensation drives IBIAS to zero at fast_cold and that a quick re-enable nearly collapses the swing, so no cells are built yet and the landed core keeps its tailed gyrator. The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
+What is not met: the high range reaches 640 MHz at no corner, because the gyrator's M1 tail is pinned near the phase trough, and so the ranges overlap only at fast_cold (doc/failures.md, Tuning range). On the lumped fixture an M1 of 100 um a side on VSS reaches 647 MHz at slow_cold and 670 MHz at slow_hot when an ideal quadrature source drives its gates to about 1.0 V (`make bound`), so the drive sets the limit. Four attempts at a current-defined ramp drive from PMOS mirror loads and M2 followed (`make class-b` and fixture/class_b2.sp). The fourth couples M1's gates from X with a restored floor and reaches 677.9 MHz at slow_cold and 652.9 MHz at slow_hot at 83 and 76.5% swing without a latch, but with the pull-up that slow_hot needs its 600 MHz setting at tt costs 5.76 mW on the fixture. The fifth puts the pull-up behind a header set by a level loop and gives the DAC a base current (`make class-b3`), but its frequency at the 600 MHz code moves 3.0 to 3.4% over the supply. The eighth (fixture/class_b6.sp) also takes back from the DAC a current that grows with VDD and passes the code current through a low-pass. On the fixture it reaches 653.5 and 662.0 MHz at the slow corners at code 15, runs its 600 MHz setting at tt at 4.42 mW and moves that code by at most 1.9% over the supply, with every code rising in both ranges at every corner. Its review found that a PTAT IREF moves that code by 8.9%, that the compensation drives IBIAS to zero at fast_cold and that a quick re-enable nearly collapses the swing. The tenth (`make class-b8`) takes the compensation from IREF, resets its slow nodes on EN and holds X at its mean until the gyrator engages. It reaches 654.3 and 667.4 MHz at the slow corners, runs its 600 MHz setting at 4.38 mW and moves it by at most 1.7% over the supply and 1.1% over temperature, but its review found that resistor spread and mismatch take slow_hot below 650 MHz, and its first build settles too slowly after EN at the slow corners, so the landed core keeps its tailed gyrator (doc/failures.md, Compensation through the reference). The enabled gyrator alone has a negative common-mode conductance, and its probe, a schematic gyrator, reads x 15 to 18% higher than the extracted tank implies.
 
 The swings and currents above are defined as follows:
 
@@ -120,7 +120,7 @@ make flow       # pcg_bist through OpenROAD-flow-scripts at 1.40 ns (about 80 CP
 make model      # compiles model/pcg_gen.va with OpenVAF into build/model (part of make all)
 ```
 
-`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (24 CPU minutes when its runs still took two threads each) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Eight more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt and slow_hot through steps/pcg_steps.toml (about 4.5 CPU minutes a corner), `make fixture` runs the lumped fixture bench/lumped.sp at the four corners (about 1 CPU minute a corner), `make bound`, `make class-b`, `make class-b3` and `make class-b6` run the ideal-drive bound and the first, fifth and eighth class-B candidates on the same fixture (about 20 CPU seconds a run), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
+`make signoff` runs `signoff run signoff/pcg.toml`, every bench at every corner. doc/datasheet.md is the note that a user of the IP reads first. Its pictures come from `make plots`, which runs bench/waveforms.sp and bench/power_code.sp at tt on the extracted core through plots/pcg_plots.toml (24 CPU minutes when its runs still took two threads each) and draws them with plots/draw.py, which needs matplotlib (`python3 -m pip install matplotlib`). Nine more targets stay outside CI. The model bench needs numpy and scipy for python3, which .ci/run installs with pip when they are missing. `make tuning-curve` runs the model bench at tt at -40, 27 and 125 C and redraws doc/tuning_curve.png (about 35 CPU minutes). `make range-step` runs bench/range_step.sp at tt and slow_hot through steps/pcg_steps.toml (about 4.5 CPU minutes a corner), `make fixture` runs the lumped fixture bench/lumped.sp at the four corners (about 1 CPU minute a corner), `make bound`, `make class-b`, `make class-b3`, `make class-b6` and `make class-b8` run the ideal-drive bound and the first, fifth, eighth and tenth class-B candidates on the same fixture (about 20 CPU seconds a run), and `make crossings` runs every bench once at the crossing corners, which the Crossings note lists.
 
 Decks run by hand through tools/ngrun reach the kit through `$PDK_ROOT`. signoff drops the kit lines of a deck and writes its own for each corner.
 

@@ -197,6 +197,54 @@ Attempt 9 (fixture/class_b7.sp with fixture/x_supply.sp) is a first cut of that 
 
 The reference was then drawn: an eighth of IREF through a mirror from VDD into 215 kohm of rppd, which sets the rail near 1.05 V at tt, 1.01 to 1.07 V at the slow corners and 0.92 to 0.99 V at fast_cold. Code 3 then moves -1.4% and +1.0% at tt, -0.9% and +1.1% at slow_cold and -1.1% and +0.9% at fast_cold over the supply, with no branch that can take IBIAS to zero (`signoff sim fixture/pcg_fixture.toml class_b7 --corner tt,slow_cold,fast_cold --at code=3 --at vdd=1.08,1.2,1.32`). The lower rail costs reach and power. Code 15 in the high range gives 640.7 MHz at slow_hot and 647.4 MHz at slow_cold, under the 650 MHz margin, and the code nearest 600 MHz at tt is code 4 at 602.3 MHz and 4.80 mW, 0.70 mW of it in the X stage (`--corner tt,slow_hot,slow_cold,fast_cold --at code=0,15 --at range_bit=0,1` and `--corner tt --at code=4,5`). The reference still rises about 3% from 1.08 to 1.32 V. With 240 kohm the rail sits at 1.16 V at tt and code 3 moves -2.5% and +1.5% (575.6, 590.5 and 599.6 MHz), while code 15 in the high range stays at 641.1 MHz at slow_hot, where the pass device leaves the rail at 1.01 V (`--at ref_kohm=228,240`). A 300 um pass device lifted that rail only to 1.05 V, and at slow_cold the same change left code 15 at 505.2 MHz with 40 uA of IBIAS, a state whose cause was not found (`--corner slow_hot,slow_cold --at code=15 --at ref_kohm=240 --at pass_width=300`). Its stability, start-up, kicks and the re-enable of M3 were not run, and the cell was not reviewed.
 
+### Compensation through the reference
+
+Attempt 10 (fixture/class_b8.sp) keeps attempt 8's X stage on VDD and mends the three serious faults of its review.
+
+- The DAC (fixture/dac_tracking.sp) takes its supply compensation from the IREF node, ahead of the reference diode, rather than from IBIAS. The 70 kohm of rppd from VDD into an NMOS diode takes back about half of IREF at tt, so every leg, the base and IPAIR fall by the same fraction as VDD rises, and no code can reach zero (M2). Because the taken-back current is referenced to a threshold, it is smaller at ss and larger at ff, so the DAC gives more current where M1 is weaker. At codes 0 and 15 of the high range the running gyrator takes 10.3 and 67.6 uA of IBIAS at slow_cold and 6.6 and 45.6 uA at fast_cold (the 128 runs below).
+- The slow code node DSUM_F has its own switch to VDD while EN is low, and KICK recharges through a stronger device with a wider LEVEL clamp (fixture/pair_level2.sp), so a re-enable finds the same state as a cold start (M3).
+- Until ENG asserts, both X nodes wait at BIAS2 while M1's gates are held at VSS (fixture/gyrator_precharge.sp). X rising from VSS when ENG asserted lifted both M1 gates together and took the swing from 100% to 27% at slow_hot at code 15 (M4).
+- IREF is a temperature-flat 20 uA (M1).
+
+`signoff sim fixture/pcg_fixture.toml class_b8 --corner tt,slow_hot,slow_cold,fast_cold --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at range_bit=0,1` (128 runs):
+
+| corner | high range code 0, 3, 15 (MHz) | low range code 0, 15 (MHz) | overlap (MHz) | least swing (%) | least step (MHz) |
+|---|---|---|---|---|---|
+| tt | 541.7, 596.0, 739.8 | 510.6, 641.8 | 100.1 | 79.8 | 5.7 |
+| slow_hot | 519.2, 565.3, 654.3 | 488.5, 582.9 | 63.7 | 76.4 | 3.4 |
+| slow_cold | 518.0, 557.7, 667.4 | 487.2, 591.3 | 73.3 | 78.8 | 2.8 |
+| fast_cold | 565.3, 600.6, 777.6 | 533.0, 657.3 | 92.0 | 80.8 | 2.7 |
+
+The frequency rises with the code over all 16 codes in both ranges at every corner. At tt codes 2, 3 and 4 give 573.5, 596.0 and 617.0 MHz, and code 3 draws 4.38 mW, 0.53 mW of it in the X stage. Code 15 at fast_cold draws 13.4 mW against 19.1 mW for attempt 8. Code 3 moves by these amounts (`--corner tt,slow_hot,slow_cold,fast_cold --at code=3 --at vdd=1.08,1.2,1.32` and `--corner tt,slow_hot,fast_cold --at code=3 --at temp=-40,27,125`):
+
+| corner | 1.08, 1.32 V against 1.2 V (%) | -40, 125 C against 27 C at the corner's supply (%) |
+|---|---|---|
+| tt | -0.8, -0.3 | -1.0, -0.1 |
+| slow_hot | -1.2, +0.4 | -1.1, +0.2 (ss, 1.08 V) |
+| slow_cold | -1.7, +0.7 | |
+| fast_cold | +0.1, -1.4 | -1.1, +0.9 (ff, 1.32 V) |
+
+The DC-point margin is 3.68, 2.21, 4.95 and 5.12 at tt, slow_hot, slow_cold and fast_cold, the least over all 32 settings (`signoff sim fixture/pcg_fixture.toml startup_b8 --corner tt,slow_hot,slow_cold,fast_cold`).
+
+Time-domain probes of the same deck (outside the repository, pwl sources on EN, the code bits and RANGE, and the tuning bench's kicks) gave these figures:
+
+- From EN the swing first reaches 90% at 8 ns at fast_cold, 20 ns at tt, 40 ns at slow_cold and 44 ns at slow_hot. At slow_hot at code 15 it dips to 80% when ENG asserts and stays above 90% from 60 ns. The frequency is within 1% from 108 ns at the latest (slow_cold, code 15).
+- EN falling at 150 ns and rising again at 180 ns gives the same start as from cold at codes 0 and 15 at every corner. DSUM_F, KICK and LEVEL are back at VDD within 30 ns, and LEVEL kicks to 0.25 to 0.39 V.
+- A step from code 0 to 15 keeps at least 0.573 V peak to peak (tt, high range), 0.578 V at slow_cold and 0.591 V at slow_hot, and the frequency settles within 0.5% 106 to 121 ns after the step (M5 is unchanged).
+- A range step in either direction keeps at least 0.750 V peak to peak (slow_hot), the off switch's terminals stay above -0.097 V, and the frequency settles within 0.5% 65 to 90 ns after the step.
+- The tuning bench's kicks at codes 0 and 15 in both ranges at four corners gave common-mode decays of 7.6 to 23.0 ns and swing recoveries of 2.6 to 31.7 ns. Six common-mode decays and one recovery end later than the present windows allow, so the tuning bench's amplitude kick moves to 236 ns and its records to 280 ns when this core is built.
+
+The cells of this attempt were then built as a first cut and did not land: cir/pcg_pair.sp, cir/pcg_gyrator.sp and cir/pcg_dac.sp with the fixture's sizes (the DAC gains RANGE and loses IGYR), the benches on a flat IREF, and layout/pcg_core.py redrawn. They are kept on the branch class-b. On the same fixture the cells give the fixture's figures to 0.1 MHz (596.0 and 739.8 MHz at tt, 565.2 and 654.3 MHz at slow_hot, codes 3 and 15). The redrawn core is 101.4 by 186.9 um with 117.6 and 114.3 fF of wiring on PC and PC_B, and `signoff run signoff/pcg_core.toml` on the branch gives zero DRC errors, an LVS match and 76.6 to 80.0% swing in the core bench. The sign-off benches on the schematic core (signoff/pcg.toml with the core's children listed as schematic cells, a copy outside the repository) gave these results:
+
+- The tuning bench meets the range, swing, start-up and amplitude-kick rows at the four corners: the high range reaches 667.7 MHz at slow_hot and 680.0 MHz at slow_cold, the low range starts at 541.8 MHz at fast_cold, the ranges overlap by 63.4 MHz at slow_hot, and the least swing is 76.8%. The common-mode kick took 26.4 and 29.0 ns at slow_hot and tt. At slow_cold and fast_cold it took 29.2 to 30.4 ns at code 0, which the amplitude kick at 236 ns left too little time to confirm, so kick_common gave no figure there. The amplitude kick is now at 244 ns, which was not rerun. At slow_cold restart_ns gave no figure, because the swing after the restart overshoots and then settles below 90% of the value read 90 ns after the first enable, which was itself still settling.
+- The system bench at code 3 gives 604.6 MHz, 84.9% swing and 4.18 mW at tt with no bit errors. At slow_hot the swing settles 94 ns after EN and at slow_cold 86 ns after EN, against 75 ns, and at slow_cold the checker, released at 75 ns, counts 37 bit errors.
+- The start-up margin is 3.79, 2.27, 5.13 and 5.32 at the four corners.
+- The gyrator bench misses gyrator_stability, a row that the landed core meets: the enabled gyrator biased at mid-rail has a differential conductance of -6.9 to -47.7 uS and a common-mode conductance of -2.9 to -2,959 uS. A class-B gyrator has no operating point at mid-rail that resembles its running state, so this bench must be recast for it before the row can say anything about the running tank.
+
+The settling is the level loop's. Every start overshoots the loop's final swing by 18 to 35%, because the swing grows while LEVEL winds down before ENG and the hold capacitor then slews LEVEL up at about 11 mV/ns. Probes of the fixture (outside the repository, codes 0 and 15 at four corners) tried three changes. A hold capacitor of 15 or 20 um instead of 30 um, twice or three times the detector's tail and pull-down currents, and a pull-down that waits for ENG each moved the settle within 5% to 26 to 89 ns, against 40 to 114 ns, but none brought every corner under 60 ns, and the faster loops raised the swing by up to 5 points. A switch across the code low-pass's resistor until ENG asserts brought the frequency at code 15 within 1% 42 to 90 ns after EN, against 100 to 131 ns, but left the swing's overshoot. This cell therefore lands worse than the landed core on system_settle, phase_settle and restart at the slow corners and on gyrator_stability, and its review adds a serious fault (N1), so the landed core stays.
+
+The topology review of this attempt is in doc/design_review.rst (N1 to N8). Its serious fault is the reach at slow_hot: typical resistors give 647.9 MHz and low-resistance resistors 634.4 MHz at code 15, and eight mismatch seeds reach as low as 639.1 MHz.
+
 ## SBL load
 
 - The boost latch PMOS devices of sbl_buf and sbl_conv had their wells on VSS. Their sources sit on the phase, so the source junctions were forward-biased whenever the phase was high. The wells are now on the phase.
