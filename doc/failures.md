@@ -241,7 +241,7 @@ The cells of this attempt were then built as a first cut and did not land: cir/p
 - The start-up margin is 3.79, 2.27, 5.13 and 5.32 at the four corners.
 - The gyrator bench misses gyrator_stability, a row that the landed core meets: the enabled gyrator biased at mid-rail has a differential conductance of -6.9 to -47.7 uS and a common-mode conductance of -2.9 to -2,959 uS. A class-B gyrator has no operating point at mid-rail that resembles its running state, so this bench must be recast for it before the row can say anything about the running tank.
 
-The settling is the level loop's. Every start overshoots the loop's final swing by 18 to 35%, because the swing grows while LEVEL winds down before ENG and the hold capacitor then slews LEVEL up at about 11 mV/ns. Probes of the fixture (outside the repository, codes 0 and 15 at four corners) tried three changes. A hold capacitor of 15 or 20 um instead of 30 um, twice or three times the detector's tail and pull-down currents, and a pull-down that waits for ENG each moved the settle within 5% to 26 to 89 ns, against 40 to 114 ns, but none brought every corner under 60 ns, and the faster loops raised the swing by up to 5 points. A switch across the code low-pass's resistor until ENG asserts brought the frequency at code 15 within 1% 42 to 90 ns after EN, against 100 to 131 ns, but left the swing's overshoot. This cell therefore lands worse than the landed core on system_settle, phase_settle and restart at the slow corners and on gyrator_stability, and its review adds a serious fault (N1), so the landed core stays.
+The settling is the level loop's. Every start overshoots the loop's final swing by 18 to 35%, because the swing grows while LEVEL winds down before ENG and the hold capacitor then slews LEVEL up at about 11 mV/ns. Probes of the fixture (outside the repository, codes 0 and 15 at four corners) tried three changes. A hold capacitor of 15 or 20 um instead of 30 um, twice or three times the detector's tail and pull-down currents, and a pull-down that waits for ENG each moved the settle within 5% to 26 to 89 ns, against 40 to 114 ns, but none brought every corner under 60 ns, and the faster loops raised the swing by up to 5 points. With a 15 um hold capacitor the pull-down that waits for ENG left the tank at 25 to 34% of VDD at the slow corners, where the weak kick never let the swing reach ENG's threshold, so a loop must never wait on ENG to wind the header on. A switch across the code low-pass's resistor until ENG asserts brought the frequency at code 15 within 1% 42 to 90 ns after EN, against 100 to 131 ns, but left the swing's overshoot. This cell therefore lands worse than the landed core on system_settle, phase_settle and restart at the slow corners and on gyrator_stability, and its review adds a serious fault (N1), so the landed core stays.
 
 The topology review of this attempt is in doc/design_review.rst (N1 to N8). Its serious fault is the reach at slow_hot: typical resistors give 647.9 MHz and low-resistance resistors 634.4 MHz at code 15, and eight mismatch seeds reach as low as 639.1 MHz.
 
@@ -268,3 +268,4 @@ The topology review of this attempt is in doc/design_review.rst (N1 to N8). Its 
 - The system bench released its checker 60 ns after EN, and the swing settled after 62 ns at tt and 66 ns at slow_hot. The release is now 75 ns after EN and the record 15 ns longer, with the same 88 ns between release and reading. The deck's release time was left at 70 ns when the record was lengthened, so the checker still came out of reset 60 ns after EN while the documents and the system_settle row said 75. It is now 85 ns (75 ns after EN), 88 ns before the count is read at 173 ns.
 - CI time: the whole `.ci/run` used 233 CPU minutes against the 200 that a 2-core machine allows, although ngspice was meant to run one thread a run. The ngspice here is built with OpenMP and runs two threads unless `num_threads` is set, and only the core configuration and the model bench set it, so every deck of signoff/pcg.toml ran two threads: a phase deck at tt took 46.7 s of user time for 23.8 s of wall time, against 33.1 s on one thread, with the same figures. The pcg, crossings and plots configurations now set `num_threads=1`, and the core bench's record was cut from 300 to 200 ns, since the core settles within 90 ns at every corner. The next whole run used 165.4 CPU minutes and gave the same figures in signoff/pcg.toml to every digit.
 - CI time, again: the whole run of 6fff7e0 used 269 CPU minutes. The largest single cost that could go was the DAC-leg fault, which reran the model bench at every corner (about 52 CPU minutes) and moved its figure only 0.05% past the limit (freq_error_pct 2.054 at tt on a patched copy). The fault is now aimed at bench/dac.sp, which reads IBIAS at all 16 codes from operating points in about 2 CPU seconds a corner, and at its row dac_monotonic. The tuning records were cut from 230 to 200 ns (their 1% settle check held with about three times its margin at tt and slow_hot) and the phase records from 125 to 110 ns, with the phase window and the phase_settle row moved from 90 to 75 ns after EN (settle 46 to 60 ns over the four corners and ten samples). The whole run on a clean clone of ce7cc91 then used 178.4 CPU minutes (README, Simulation time).
+- CI time, a third time: the whole run of 5b02777 used 203.8 CPU minutes for the benches that had taken 178.4. The model bench's code windows were cut from 26 to 20 ns, so its records run 444 ns instead of 540 ns. On an idle machine `signoff sim signoff/pcg.toml model --corner tt` then printed 548 CPU seconds for its ngspice runs against 663 s with 26 ns windows, and freq_error_pct 0.239 against 0.270. The other corners gave 0.274 (slow_hot), 0.136 (slow_cold) and 0.441 (fast_cold). Moving the tuning bench's windows and kicks 30 ns earlier was also tried and not kept: at slow_hot the swing of the two code-15 records still moved by 1.1% between 110 to 140 ns and 140 to 170 ns after the start, so their settle check failed.

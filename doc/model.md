@@ -29,7 +29,7 @@ La at each point is the large-signal value on the real phases, so it already hol
 
 The model bench is the command bench `model` of signoff/pcg.toml. model/bench.py runs it at one corner in the corner's own folder, through the header and netlist that signoff writes, and exits non-zero when a simulation or a measurement fails. model/measure.py holds its measurements, which tests/model checks. The steps are:
 
-1. Two transistor records of pcg_top with its load, one for each range. EN rises at 10 ns, code 15 is held until 150 ns, and then CODE0 to CODE3 step down through every code every 26 ns, through 100 ohm with 50 ps edges. Each code's frequency comes from the rising zero crossings of PC - PC_B over the last 14 ns of its window. The codes run downwards because a record that starts at code 0 had not reached the gyrator's bias by the end of its first window at slow_cold, where the DAC's least current charges the M1 tail's gate from nothing.
+1. Two transistor records of pcg_top with its load, one for each range. EN rises at 10 ns, code 15 is held until 144 ns, and then CODE0 to CODE3 step down through every code every 20 ns, through 100 ohm with 50 ps edges. Each code's frequency comes from the rising zero crossings of PC - PC_B over the last 14 ns of its window. The codes run downwards because a record that starts at code 0 had not reached the gyrator's bias by the end of its first window at slow_cold, where the DAC's least current charges the M1 tail's gate from nothing.
 2. A transient block run on the recorded high-range phases, fed through 1 ohm, with the same code steps. It holds two copies of the extracted pcg_core, each with its own pcg_dac. In one copy the DAC biases the gyrator through a 100 ohm sense resistor. In the other the gyrator's IBIAS is held at VSS through 10 kohm, so its tail carries no current. Over each code's window the fundamental of the differential current and voltage gives each copy's admittance Y. The gyrator is the difference, so La = -1/(w Im(Y_on - Y_off)) and ga = Re(Y_on - Y_off). The core's own differential capacitance is Im(Y_off)/w, averaged over the codes. The high range is used because the low range's records carry the range capacitors in both copies.
 3. An AC run at the mean level of the phases and the mean frequency, with the core at RANGE low and high (tail off), the load with its wiring, and the coil.
 4. Two model records with the same stimulus and the same measurement, and `freq_error_pct`, the largest of the 32 differences.
@@ -46,21 +46,21 @@ Each row below is the output of `signoff sim signoff/pcg.toml model --corner COR
 
 | corner | freq_error_pct | worst setting | high range, codes 0 and 15 (MHz) | low range, codes 0 and 15 (MHz) | CPU time (s) |
 |---|---|---|---|---|---|
-| tt | 0.259 | low range, code 0 | 563.79, 588.65 | 530.18, 554.12 | 613 |
-| slow_cold | 0.169 | high range, code 15 | 532.93, 532.14 | 501.07, 500.17 | 508 |
+| tt | 0.239 | low range, code 0 | 564.62, 587.91 | 531.64, 554.13 | 548 |
+| slow_cold | 0.136 | high range, code 15 | 532.40, 531.84 | 501.20, 500.66 | 522 |
 
 The frequencies in the table are those of the transistors in the shared record. The model's own parameters at the two corners are:
 
 | parameter | tt | slow_cold |
 |---|---|---|
-| c_phase (pF) | 5.631 | 6.048 |
-| c_range (pF) | 0.731 | 0.809 |
-| r_switch (ohm) | 13.9 | 16.1 |
-| g_core (mS) | -5.65 | -2.77 |
+| c_phase (pF) | 5.645 | 6.062 |
+| c_range (pF) | 0.716 | 0.794 |
+| r_switch (ohm) | 13.0 | 15.4 |
+| g_core (mS) | -5.66 | -2.77 |
 | i_base, i_step (uA) | 12.9, 4.54 | 8.87, 3.20 |
-| La at codes 0 and 15 (nH) | 415, 172 | 1033, 1061 |
+| La at codes 0 and 15 (nH) | 384, 172 | 1012, 1043 |
 
-At slow_cold La barely changes with the code, because M1's tail is limited by triode headroom (Design failures, Tuning range). The high range's code 15 is still rising at the end of its window, so its 532.1 MHz lies below the 533.6 MHz that the tuning bench reads on a longer record.
+At slow_cold La barely changes with the code, because M1's tail is limited by triode headroom (Design failures, Tuning range). The high range's code 15 is still rising at the end of its window, so its 531.8 MHz lies below the 533.6 MHz that the tuning bench reads on a longer record.
 
 ## Tuning curve
 
