@@ -104,7 +104,9 @@ Every ngspice run uses one thread: ngspice here is built with OpenMP and runs tw
 
 The planted faults (DAC bench, start-up bench and logic bench) took 161 s of wall time together, against 1,072 s when the DAC-leg fault reran the model bench, and the core's own configuration took 381 s for its core bench. The model bench printed 772, 673, 657 and 799 CPU seconds for its ngspice runs at tt, slow_hot, slow_cold and fast_cold, which it runs side by side, one thread each. The benches simulate the extracted core with its parallel fingers merged, which cut a lone phase run from 154 to 40 CPU seconds (doc/layout.md).
 
-The whole `.ci/run` on a clean clone of 5b02777, whose benches, configurations and sources in CI are those of ce7cc91, took 41.3 minutes of wall time and 203.8 CPU minutes of user time (1.0 minute of system time), over the 200-minute budget. The same sums of run times were tuning 1,985 s, phase 1,614 s, drift 1,316 s, gyrator 1,271 s, system 663 s, startup 459 s and dac 6 s, 12 to 28% above the run of ce7cc91 for identical decks, and the faults took 195 s. The budget is therefore met or missed by the host's speed alone, and ci_time is back on signoff/pending until the records are shortened.
+The whole `.ci/run` on a clean clone of 5b02777, whose benches, configurations and sources in CI are those of ce7cc91, took 41.3 minutes of wall time and 203.8 CPU minutes of user time (1.0 minute of system time), over the 200-minute budget. The same sums of run times were tuning 1,985 s, phase 1,614 s, drift 1,316 s, gyrator 1,271 s, system 663 s, startup 459 s and dac 6 s, 12 to 28% above the run of ce7cc91 for identical decks, and the faults took 195 s. The budget was therefore met or missed by the host's speed alone.
+
+The model bench's code windows were then cut from 26 to 20 ns, so its records run 444 ns (doc/failures.md, CI time, a third time). The whole `.ci/run` on a clean clone of dc093b2 with an empty HOME then took 35.4 minutes of wall time and 174.4 CPU minutes of user time (0.9 minutes of system time). Its sums of run times were tuning 1,826 s, phase 1,488 s, drift 1,065 s, gyrator 1,186 s, system 546 s, startup 372 s and dac 6 s, the faults took 178 s and the core's own configuration 398 s, and the model bench printed 656, 572, 577 and 689 CPU seconds at tt, slow_hot, slow_cold and fast_cold. The other benches ran 7 to 19% faster than in the run of 5b02777, so of the 29.4 minutes gained about 7.5 come from the model bench and the rest from the host.
 
 ## Running
 

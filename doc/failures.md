@@ -268,4 +268,4 @@ The topology review of this attempt is in doc/design_review.rst (N1 to N8). Its 
 - The system bench released its checker 60 ns after EN, and the swing settled after 62 ns at tt and 66 ns at slow_hot. The release is now 75 ns after EN and the record 15 ns longer, with the same 88 ns between release and reading. The deck's release time was left at 70 ns when the record was lengthened, so the checker still came out of reset 60 ns after EN while the documents and the system_settle row said 75. It is now 85 ns (75 ns after EN), 88 ns before the count is read at 173 ns.
 - CI time: the whole `.ci/run` used 233 CPU minutes against the 200 that a 2-core machine allows, although ngspice was meant to run one thread a run. The ngspice here is built with OpenMP and runs two threads unless `num_threads` is set, and only the core configuration and the model bench set it, so every deck of signoff/pcg.toml ran two threads: a phase deck at tt took 46.7 s of user time for 23.8 s of wall time, against 33.1 s on one thread, with the same figures. The pcg, crossings and plots configurations now set `num_threads=1`, and the core bench's record was cut from 300 to 200 ns, since the core settles within 90 ns at every corner. The next whole run used 165.4 CPU minutes and gave the same figures in signoff/pcg.toml to every digit.
 - CI time, again: the whole run of 6fff7e0 used 269 CPU minutes. The largest single cost that could go was the DAC-leg fault, which reran the model bench at every corner (about 52 CPU minutes) and moved its figure only 0.05% past the limit (freq_error_pct 2.054 at tt on a patched copy). The fault is now aimed at bench/dac.sp, which reads IBIAS at all 16 codes from operating points in about 2 CPU seconds a corner, and at its row dac_monotonic. The tuning records were cut from 230 to 200 ns (their 1% settle check held with about three times its margin at tt and slow_hot) and the phase records from 125 to 110 ns, with the phase window and the phase_settle row moved from 90 to 75 ns after EN (settle 46 to 60 ns over the four corners and ten samples). The whole run on a clean clone of ce7cc91 then used 178.4 CPU minutes (README, Simulation time).
-- CI time, a third time: the whole run of 5b02777 used 203.8 CPU minutes for the benches that had taken 178.4. The model bench's code windows were cut from 26 to 20 ns, so its records run 444 ns instead of 540 ns. On an idle machine `signoff sim signoff/pcg.toml model --corner tt` then printed 548 CPU seconds for its ngspice runs against 663 s with 26 ns windows, and freq_error_pct 0.239 against 0.270. The other corners gave 0.274 (slow_hot), 0.136 (slow_cold) and 0.441 (fast_cold). Moving the tuning bench's windows and kicks 30 ns earlier was also tried and not kept: at slow_hot the swing of the two code-15 records still moved by 1.1% between 110 to 140 ns and 140 to 170 ns after the start, so their settle check failed.
+- CI time, a third time: the whole run of 5b02777 used 203.8 CPU minutes for the benches that had taken 178.4. The model bench's code windows were cut from 26 to 20 ns, so its records run 444 ns instead of 540 ns. On an idle machine `signoff sim signoff/pcg.toml model --corner tt` then printed 548 CPU seconds for its ngspice runs against 663 s with 26 ns windows, and freq_error_pct 0.239 against 0.270. The other corners gave 0.274 (slow_hot), 0.136 (slow_cold) and 0.441 (fast_cold). Moving the tuning bench's windows and kicks 30 ns earlier was also tried and not kept: at slow_hot the swing of the two code-15 records still moved by 1.1% between 110 to 140 ns and 140 to 170 ns after the start, so their settle check failed. The whole run on a clean clone of dc093b2 then used 174.4 CPU minutes (README, Simulation time).
