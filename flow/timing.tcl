@@ -20,3 +20,10 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 puts "cells $cells"
 report_design_area
+
+# PATTERN OUTPUTS
+# Latest and earliest arrival of DIN_A and DIN_B at the pins, clock tree included, for the system bench.
+foreach port {out[0] out[1]} {
+  report_checks -to [get_ports $port] -path_delay max -format full_clock_expanded -digits 3
+  report_checks -to [get_ports $port] -path_delay min -format full_clock_expanded -digits 3
+}
