@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module sbl_chain #(
-    parameter int LATENCY = 3,   // launch edges from din to the sample of dout
+    parameter int STAGES = 5,     // the conversion buffer, four buffers and the SAFF with the last of them
     parameter int STAGE_PS = 150  // evaluation delay of each stage
 ) (
     input  logic launch,       // CLK for chain A, its inverse for chain B
@@ -13,9 +13,9 @@ module sbl_chain #(
     output logic dout
 );
 
-  // The conversion buffer and the buffers evaluate on alternating phases, starting half a period after
-  // the launch, and the sense-amplifier flip-flop holds the last buffer's bit until the sample.
-  localparam int STAGES = 2 * LATENCY - 1;
+  // The conversion buffer takes din as its phase rises, which is launch falling, and the buffers follow on
+  // alternating phases. The sense-amplifier flip-flop holds the last buffer's bit until the sample. A bit
+  // launched on that same falling edge is taken a period later, because the window closes before DIN moves.
   logic [STAGES-1:0] stage;
 
   always @(negedge launch) stage[0] <= #STAGE_PS din ^ invert;
@@ -34,7 +34,7 @@ endmodule
 
 
 module pcg_bist_logic_tb;
-  localparam int LATENCY = 3;
+  localparam int LATENCY = 4;
   localparam int COMPARES = 32;
   localparam int CASES = 13;
   localparam int CYCLES = 50;       // CLK periods after the reset is released, past the last compare
@@ -65,12 +65,12 @@ module pcg_bist_logic_tb;
       .out(out)
   );
 
-  sbl_chain #(.LATENCY(LATENCY), .STAGE_PS(STAGE_PS)) chain_a (
+  sbl_chain #(.STAGE_PS(STAGE_PS)) chain_a (
       .launch(clk), .din(din_a), .invert(invert_a), .stuck(stuck_a), .stuck_value(stuck_value_a),
       .dout(dout_a)
   );
 
-  sbl_chain #(.LATENCY(LATENCY), .STAGE_PS(STAGE_PS)) chain_b (
+  sbl_chain #(.STAGE_PS(STAGE_PS)) chain_b (
       .launch(~clk), .din(din_b), .invert(invert_b), .stuck(stuck_b), .stuck_value(stuck_value_b),
       .dout(dout_b)
   );
@@ -85,8 +85,8 @@ module pcg_bist_logic_tb;
   end
 
   // LAUNCHED BITS
-  // Each chain's bits are recorded just after their launch edges, counted from the release of its own
-  // registers, which is RELEASE edges after rst_n rises.
+  // Each chain's edges are counted from the release of its own registers, which is RELEASE edges after
+  // rst_n rises, and the bit of each counted edge is recorded just after the opposite edge that launches it.
   localparam int RECORD = 256;
   int edges_a = 0, edges_b = 0;
   int waited_a = 0, waited_b = 0;
@@ -97,7 +97,7 @@ module pcg_bist_logic_tb;
       waited_a++;
     end else if (edges_a < RECORD) begin
       edges_a++;
-      #1 sent_a[edges_a-1] = din_a;
+      @(negedge clk) #1 sent_a[edges_a-1] = din_a;
     end
   end
 
@@ -106,7 +106,7 @@ module pcg_bist_logic_tb;
       waited_b++;
     end else if (edges_b < RECORD) begin
       edges_b++;
-      #1 sent_b[edges_b-1] = din_b;
+      @(posedge clk) #1 sent_b[edges_b-1] = din_b;
     end
   end
 
@@ -249,24 +249,26 @@ module pcg_bist_logic_tb;
         $display("FAIL fewer than %0d bits launched", COMPARES);
         failures++;
       end
-      if (prbs_errors(sent_a, edges_a) != 0 || prbs_errors(sent_b, edges_b) != 0
+      // The last counted edge's bit may not be recorded yet.
+      if (prbs_errors(sent_a, edges_a - 1) != 0 || prbs_errors(sent_b, edges_b - 1) != 0
           || ones(sent_a) == 0 || ones(sent_b) == 0) begin
         $display("FAIL the launched bits are not PRBS7");
         failures++;
       end
 
-      // The tenth launched bit is inverted in the conversion buffer, which takes it half a period later.
+      // The tenth bit is inverted in the conversion buffer, which takes it a period and a half after the edge
+      // that counts it.
       start(1);
-      wait (edges_a == 10);
-      invert_a = 1;
       wait (edges_a == 11);
+      invert_a = 1;
+      wait (edges_a == 12);
       invert_a = 0;
       finish("inverted bit in chain A", COMPARES - 1, COMPARES);
 
       start(1);
-      wait (edges_b == 10);
-      invert_b = 1;
       wait (edges_b == 11);
+      invert_b = 1;
+      wait (edges_b == 12);
       invert_b = 0;
       finish("inverted bit in chain B", COMPARES, COMPARES - 1);
 

@@ -17,7 +17,7 @@ vreset reset 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 * pcg_bist's latest delay from CLK to DIN at its pins, clock tree included, from the routed block timed
 * on its SPEF (bash flow/run.sh): the slow Liberty's up to 1.2 V and the fast one's earliest at 1.32 V.
-.param logic_delay={vdd > 1.26 ? 318p : 877p}
+.param logic_delay={vdd > 1.26 ? 317p : 876p}
 .model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pcg_bist.vvp"] delay={logic_delay}
 asample [sense_clk sense_a sense_b reset] [d_clk d_dout_a d_dout_b d_reset] to_logic
 * d_cosim maps the first node of each list to the most significant bit of the port.
@@ -91,6 +91,8 @@ let din_a_edge = 0
 let pc_b_rise = 0
 let din_b_edge = 0
 let pc_rise = 0
+let launch_a = 0
+let launch_b = 0
 meas tran clk_low min v(clk) from=115n to=175n >> measures.log
 meas tran clk_high max v(clk) from=115n to=175n >> measures.log
 if (clk_low lt bit) and (clk_high gt bit)
@@ -111,7 +113,9 @@ if timed
 end
 
 * SETUP MARGIN AT THE CONVERSION INPUTS
-* DIN_A must settle before PC_B rises for chain A's first boost, and DIN_B before PC rises.
+* DIN_A is launched as CLK falls, just after chain A's conversion buffer has taken its bit on PC_B's rise,
+* and must settle before PC_B's next rise. DIN_B is launched as CLK rises and must settle before PC's next
+* rise. Each margin is read to the phase's mid-rail crossing, and the window closes earlier in the rise.
 meas tran din_a_low min v(din_a) from=135n to=175n >> measures.log
 meas tran din_a_high max v(din_a) from=135n to=175n >> measures.log
 if timed and (din_a_low lt bit) and (din_a_high gt bit)
@@ -126,6 +130,16 @@ if timed and (din_b_low lt bit) and (din_b_high gt bit)
 end
 let edges = (din_a_edge gt 135n) and (pc_b_rise gt din_a_edge)
 let edges = edges and (din_b_edge gt 135n) and (pc_rise gt din_b_edge)
+
+* DIN AFTER ITS LAUNCH EDGE
+* Each DIN edge is timed from the last CLK edge of its launch kind a period or less before it.
+if edges
+  let from_a = din_a_edge - window/30
+  let from_b = din_b_edge - window/30
+  meas tran launch_a when v(clk)=$&bit fall=1 td=$&from_a >> measures.log
+  meas tran launch_b when v(clk)=$&bit rise=1 td=$&from_b >> measures.log
+end
+let launched = edges and (launch_a gt 0) and (launch_a lt din_a_edge) and (launch_b gt 0) and (launch_b lt din_b_edge)
 
 * FIGURES
 let range_setting = range600
@@ -147,6 +161,13 @@ if edges
   print setup_a_ps setup_b_ps
 else
   echo "setup_a_ps and setup_b_ps are not printed: no data edge with a following phase edge after 135 ns"
+end
+if launched
+  let din_a_delay_ps = 1e12*(din_a_edge - launch_a)
+  let din_b_delay_ps = 1e12*(din_b_edge - launch_b)
+  print din_a_delay_ps din_b_delay_ps
+else
+  echo "din_a_delay_ps and din_b_delay_ps are not printed: no data edge with its launch edge after 135 ns"
 end
 print range_setting code_setting
 if final ge least_allowed

@@ -2,7 +2,6 @@ source /opt/signoff/sdc.tcl
 
 set clk_period 1.40
 set budget [expr {0.2 * $clk_period}]
-set drive 0.10
 
 # CLOCK
 create_clock -name clk -period $clk_period [get_ports {in[0]}]
@@ -27,12 +26,17 @@ set_input_delay {*}$outside -max $budget [get_ports {in[2]}]
 set_input_delay {*}$outside -min 0.0 [get_ports {in[2]}]
 
 # PATTERN OUTPUTS
-# DIN_A and DIN_B must be settled when the conversion buffer's phase rises, half a period after their launch.
-# Outside the block they pass one buffer, so the budget is that buffer's delay at the slow corner.
-set_output_delay {*}$outside -clock_fall -max $drive [get_ports {out[0]}]
-set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {out[0]}]
-set_output_delay {*}$outside -max $drive [get_ports {out[1]}]
-set_output_delay {*}$outside -min 0.0 [get_ports {out[1]}]
+# Each DIN is launched as its conversion buffer's phase rises and must settle before the window of the next
+# rise closes. The window was measured on the system bench at the 600 MHz setting, at the block's pins
+# against CLK at its pin, so these two ports take no reference pin and the clock tree counts against them.
+# The output delays turn the latest settling into a required time at this clock's period.
+set din_a_settle 1.14
+set din_b_settle 1.04
+set din_change 0.19
+set_output_delay -clock clk -clock_fall -max [expr {$clk_period - $din_a_settle}] [get_ports {out[0]}]
+set_output_delay -clock clk -clock_fall -min $din_change [get_ports {out[0]}]
+set_output_delay -clock clk -max [expr {$clk_period - $din_b_settle}] [get_ports {out[1]}]
+set_output_delay -clock clk -min $din_change [get_ports {out[1]}]
 
 # COUNTS
 # Each count is timed on the edge that launches it.

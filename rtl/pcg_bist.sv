@@ -2,8 +2,8 @@
 `timescale 1ps / 1ps
 
 module pcg_bist #(
-    parameter int LATENCY_A = 3,  // CLK rising edges from DIN_A launch to its DOUT_A sample
-    parameter int LATENCY_B = 3,  // CLK falling edges from DIN_B launch to its DOUT_B sample
+    parameter int LATENCY_A = 4,  // CLK rising edges from a bit's turn in prbs_a to its DOUT_A sample
+    parameter int LATENCY_B = 4,  // CLK falling edges from a bit's turn in prbs_b to its DOUT_B sample
     parameter int COMPARES = 32   // compares in each chain
 ) (
     input  logic [3:0] in,   // {rst_n, dout_b, dout_a, clk}
@@ -30,8 +30,6 @@ module pcg_bist #(
   assign rst_a_n = sync_a[1];
   assign rst_b_n = sync_b[1];
 
-  // DIN_A and DIN_B have registers of their own, reset to 0. The top bit of each PRBS register resets to 1,
-  // which the kit's flip-flops store inverted, and the inverter after it would lie on DIN's half-period path.
   logic din_a, din_b;
   logic [5:0] good_a, good_b;
   assign out = {good_b, good_a, din_b, din_a};
@@ -41,7 +39,7 @@ module pcg_bist #(
 
   // CHAIN A, CLK RISING
   logic [6:0] prbs_a;
-  logic [LATENCY_A-2:0] sent_a;  // bits launched two or more edges ago
+  logic [LATENCY_A-2:0] sent_a;  // top bits of prbs_a from two or more edges ago
   logic [5:0] fill_a, done_a;
   logic filled_a;              // the first LATENCY_A edges have passed
   logic sample_a, expected_a;  // DOUT_A and its bit, taken at the sample edge
@@ -54,7 +52,6 @@ module pcg_bist #(
       fill_a <= '0;
       filled_a <= 1'b0;
       done_a <= '0;
-      din_a <= 1'b0;
       sample_a <= 1'b0;
       expected_a <= 1'b0;
       compare_a <= 1'b0;
@@ -63,7 +60,6 @@ module pcg_bist #(
     end else begin
       prbs_a <= {prbs_a[5:0], prbs_a[6] ^ prbs_a[5]};
       sent_a <= {sent_a[LATENCY_A-3:0], prbs_a[6]};
-      din_a <= prbs_a[5];
       compare_a <= 1'b0;
       if (!filled_a) begin
         fill_a <= fill_a + 6'd1;
@@ -82,7 +78,7 @@ module pcg_bist #(
 
   // CHAIN B, CLK FALLING
   logic [6:0] prbs_b;
-  logic [LATENCY_B-2:0] sent_b;  // bits launched two or more edges ago
+  logic [LATENCY_B-2:0] sent_b;  // top bits of prbs_b from two or more edges ago
   logic [5:0] fill_b, done_b;
   logic filled_b;              // the first LATENCY_B edges have passed
   logic sample_b, expected_b;  // DOUT_B and its bit, taken at the sample edge
@@ -95,7 +91,6 @@ module pcg_bist #(
       fill_b <= '0;
       filled_b <= 1'b0;
       done_b <= '0;
-      din_b <= 1'b0;
       sample_b <= 1'b0;
       expected_b <= 1'b0;
       compare_b <= 1'b0;
@@ -104,7 +99,6 @@ module pcg_bist #(
     end else begin
       prbs_b <= {prbs_b[5:0], prbs_b[6] ^ prbs_b[5]};
       sent_b <= {sent_b[LATENCY_B-3:0], prbs_b[6]};
-      din_b <= prbs_b[5];
       compare_b <= 1'b0;
       if (!filled_b) begin
         fill_b <= fill_b + 6'd1;
@@ -119,6 +113,20 @@ module pcg_bist #(
       hit_b <= compare_b && sample_b == expected_b;
       if (hit_b) good_b <= good_b + 6'd1;
     end
+  end
+
+  // LAUNCH
+  // Each bit is launched as its conversion buffer's phase rises, which closes that buffer's window, so DIN
+  // has a whole period, less the clock buffer's and the clock tree's delay, to settle for the next window.
+  // Chain A's buffer evaluates on PC_B, which rises as CLK falls, and chain B's on PC.
+  always_ff @(negedge clk or negedge rst_a_n) begin
+    if (!rst_a_n) din_a <= 1'b0;
+    else din_a <= prbs_a[6];
+  end
+
+  always_ff @(posedge clk or negedge rst_b_n) begin
+    if (!rst_b_n) din_b <= 1'b0;
+    else din_b <= prbs_b[6];
   end
 
 endmodule

@@ -34,15 +34,15 @@ The 600 MHz setting is RANGE=0 at code 12, and bench/setting.inc holds it. Code 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of ce7cc91 with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. Rows still missed are listed in signoff/pending, which CI prints.
+Every figure below comes from one whole `.ci/run` on a clean clone of ce7cc91 with an empty HOME, which ran `signoff run signoff/pcg.toml -j 8` with pcg_core extracted from its drawn layout (capacitance only, parallel fingers merged) and the rest of pcg_top as schematic. The bit-error and power rows come instead from `signoff sim signoff/pcg.toml system --corner tt,slow_hot,slow_cold,fast_cold` with pcg_bist's routed delay from CLK to DIN, and the DIN margins from the same bench with that delay stepped by 50 ps (doc/logic.md, DIN budget). Rows still missed are listed in signoff/pending, which CI prints.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|
 | bit_errors at the 600 MHz setting | 0 | 0 | 0 | 0 | system |
 | frequency at the 600 MHz setting (MHz) | 587.4 | 546.9 | 532.2 | 628.7 | system |
-| total supply power (mW) | 4.58 | 2.94 | 1.66 | 8.13 | system |
+| total supply power (mW) | 4.58 | 2.94 | 1.66 | 8.12 | system |
 | generator power (mW) | 4.49 | 2.87 | 1.60 | 8.00 | system |
-| setup margin at the conversion inputs A, B (ps) | 523, 657 | 395, 599 | 436, 509 | 565, 680 | system |
+| DIN_A, DIN_B margin to the conversion buffer's window with pcg_bist's routed delay (ps) | 424, 324 | 369, 172 | 274, 175 | 1033, 933 | system, delay stepped |
 | EN to a settled swing, checker released at 75 ns (ns) | 56 | 58 | 48 | 48 | system |
 | high range, codes 0 and 15 (MHz) | 561.2, 588.1 | 539.5, 547.2 | 530.7, 532.7 | 578.1, 631.5 | tuning |
 | low range, codes 0 and 15 (MHz) | 528.4, 554.3 | 507.4, 515.2 | 499.5, 501.5 | 545.9, 596.3 | tuning |
@@ -65,7 +65,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of ce7cc91 wi
 | least step of IBIAS between adjacent codes (LSB) | 0.86 | 0.40 | 0.87 | 0.90 | dac |
 | largest frequency error of the Verilog-A model over both ranges and 16 codes (%) | 0.270 | 0.312 | 0.121 | 0.428 | model |
 
-The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 271 cells on 5,492 um², a worst setup slack of 0.042 ns (slow) and 0.231 ns (fast), a worst hold slack of 0.245 ns (slow) and 0.086 ns (fast), and no routing violation (`bash flow/run.sh`).
+The logic runs once, with no process corner (doc/logic.md). The testbench around pcg_bist gives 0 failures and the reset test 0 unknown outputs (`signoff sim signoff/pcg.toml logic --corner tt`). Through the stock OpenROAD flow at a 1.40 ns clock, pcg_bist has 272 cells on 5,585 um², a worst setup slack of 0.057 ns (slow) and 0.242 ns (fast), a worst hold slack of 0.243 ns (slow) and 0.090 ns (fast), and no routing violation (`bash flow/run.sh`).
 
 The drawn core passes DRC and LVS and swings 93.1%, 83.0%, 100.7% and 92.0% of VDD at the four corners in its own configuration (`signoff run signoff/pcg_core.toml`, which ends SIGNOFF PASS), and doc/layout.md gives its figures.
 

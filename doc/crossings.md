@@ -19,7 +19,7 @@ slow_cold is also a sign-off corner. It is repeated here so that one run covers 
 
 ## Results
 
-The figures below come from one run of the six benches at the four crossings, with the extracted core (`signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs -j 4`, the first line of `make crossings`), which took 18.6 minutes of wall time and 72 CPU minutes on 8 cores. The tuning bench's records were then 310 ns long. They are 230 ns now, which moved no tuning figure at the sign-off corners by more than 0.4 MHz. A limit that a figure misses is marked "miss".
+The figures below come from one run of the six benches at the four crossings, with the extracted core (`signoff sim crossings/pcg_crossings.toml tuning phase drift system gyrator startup --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs -j 4`, the first line of `make crossings`), which took 18.6 minutes of wall time and 72 CPU minutes on 8 cores. The tuning bench's records were then 310 ns long. They are 230 ns now, which moved no tuning figure at the sign-off corners by more than 0.4 MHz. The bit-error row comes from a later run of the system bench alone with pcg_bist's routed delay from CLK to DIN, 0.876 ns at every crossing (`signoff sim crossings/pcg_crossings.toml system --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs -j 4`), in which DIN settled 0.98 to 1.06 ns after its launch edge and every bit came through. A limit that a figure misses is marked "miss".
 
 | figure | limit | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|

@@ -29,9 +29,19 @@ The figures below come from one whole `signoff run signoff/pcg.toml`, the run th
 | CODE3 to CODE0 | in | CMOS | gyrator bias, binary, CODE3 the most significant bit |
 | IREF | in | 20 uA at 27 C, PTAT | reference current sunk into an NMOS diode |
 | PC, PC_B | inout | 0 to VDD | power clocks and coil terminals |
-| DIN_A, DIN_B | in | CMOS | data into the load's two SBL chains |
+| DIN_A | in | CMOS | data into chain A, launched as CLK falls and taken as PC_B rises |
+| DIN_B | in | CMOS | data into chain B, launched as CLK rises and taken as PC rises |
 | DOUT_A, DOUT_B | out | CMOS | the chains' flip-flop outputs |
 | CLK, CLK_B | out | CMOS | PC and PC_B squared, for the logic |
+
+Each conversion buffer takes its bit early in its phase's rise, so DIN must be settled some time after its launch edge and may change again from shortly before the next one. The window below is read at the pins against CLK at the 600 MHz setting, from the system bench with pcg_bist's delay stepped by 50 ps. The earliest change is counted from the launch edge and is negative where it lies before it. Each figure is rounded toward the safe side, and the latest settling shrinks as the period does.
+
+| pin | launch edge | corner | latest settling after the launch edge | earliest change |
+|---|---|---|---|---|
+| DIN_A | CLK falling | slow_hot, slow_cold | 1.42 ns, 1.32 ns | -0.30 ns, -0.45 ns |
+| DIN_A | CLK falling | fast_cold | 1.43 ns | -0.10 ns |
+| DIN_B | CLK rising | slow_hot, slow_cold | 1.23 ns, 1.23 ns | -0.49 ns, -0.49 ns |
+| DIN_B | CLK rising | fast_cold | 1.33 ns | -0.20 ns |
 
 ## Operating conditions
 
@@ -61,13 +71,13 @@ The 600 MHz setting is RANGE=0 at code 12.
 | restart after EN low for 50 ns | 600 MHz setting | 14 | 24 | 46 | ns | tuning |
 | frequency shift, -40 to 125 C | 600 MHz setting, from 27 C | 1.64 | 1.64 | 1.97 | % | drift |
 | frequency shift, 1.08 to 1.32 V | 600 MHz setting, from 1.2 V | 1.84 | 2.12 | 2.12 | % | drift |
-| total supply power | 600 MHz setting, load on a fixed pattern | 1.66 (slow_cold) | 4.58 | 8.13 (fast_cold) | mW | system |
+| total supply power | 600 MHz setting, load on a fixed pattern | 1.66 (slow_cold) | 4.58 | 8.12 (fast_cold) | mW | system |
 | generator power | same | 1.60 | 4.49 | 8.00 | mW | system |
 | VDD current, disabled | 40 to 50 ns after EN falls | 0.05 | 0.08 | 0.32 | uA | tuning |
 | start-up margin | pairs' conductance over the rest of the tank's loss, 32 settings | 2.10 (slow_hot) | 3.33 | 4.93 | | startup |
 | bit errors of the SBL load | 64 bits, 600 MHz setting | 0 | 0 | 0 | | system |
 
-Power is specified at tt only. At fast_cold the 600 MHz setting runs at 628.7 MHz and 1.32 V, so it draws 8.13 mW.
+Power is specified at tt only. At fast_cold the 600 MHz setting runs at 628.7 MHz and 1.32 V, so it draws 8.12 mW. The bit errors and the total power come from `signoff sim signoff/pcg.toml system` at the four corners with pcg_bist's routed delay from CLK to DIN, 0.876 ns at tt and the slow corners and 0.317 ns at fast_cold.
 
 ![Settled phases](pcg_phases.png)
 
@@ -93,7 +103,7 @@ model/pcg_gen.va is a continuous-time Verilog-A model of the tank for system sim
 
 ## BIST
 
-pcg_bist sends PRBS7 through both SBL chains of the load, chain A launched on CLK rising and chain B on CLK falling, and counts 32 correct compares in each. A dead clock leaves both counts at 0, and a stuck chain gives about half. Its reset is asserted at once and released to each chain through a synchroniser on that chain's own clock edge, so it can be released at any time with CLK running. Through the stock OpenROAD flow at a 1.40 ns clock it has 271 cells on 5,492 um², with a worst setup slack of 0.042 ns and a worst hold slack of 0.086 ns over the slow and fast corners (doc/logic.md).
+pcg_bist sends PRBS7 through both SBL chains of the load, chain A's DIN launched on CLK falling and chain B's on CLK rising, and counts 32 correct compares in each. A dead clock leaves both counts at 0, and a stuck chain gives about half. Its reset is asserted at once and released to each chain through a synchroniser on that chain's own clock edge, so it can be released at any time with CLK running. Through the stock OpenROAD flow at a 1.40 ns clock it has 272 cells on 5,585 um², with a worst setup slack of 0.057 ns and a worst hold slack of 0.090 ns over the slow and fast corners, DIN timed against the window above (doc/logic.md).
 
 ## Not claimed
 

@@ -258,6 +258,7 @@ The topology review of this attempt is in doc/design_review.rst (N1 to N8). Its 
 - A symmetric latch found metastable by the operating point stays there in a noiseless transient and draws crowbar current. bench/latches.inc gives every latch of the load a defined start.
 - bench/latches.inc first held one node of every boost latch at VDD. While disabled the latches sit on phases clamped at VSS, so the held nodes drove both phases to about 0.8 V through the latch PMOS and its well, and at slow_cold three of ten mismatch samples of the phase bench found no operating point without ngspice's transient fallback, which drops the .ic. Only the low node of each latch is now held, at VSS, on the side that the fixed data gives. Every phase sample at slow_cold then converges by gmin stepping, and the settling time there fell from 60 to 68 ns (samples 1 and 2) to 38 to 42 ns. With no latch held at all, sample 1 gives the same 42 ns and 180.02 degrees, so the held start no longer moves the record.
 - The core bench left DIN_A and DIN_B undriven. They reach only gates, so they floated to the trip point of the input inverters and the operating point at slow_cold needed the transient fallback. The bench now includes data.inc, and the swing at slow_cold stays at 100.65%.
+- The data pattern failed at tt, slow_hot and slow_cold once pcg_bist had its routed delay. The system bench had run the logic with a 10 ps d_cosim delay, and the flow's SDC timed DIN against CLK falling at the registers' mean clock arrival with 0.10 ns outside, a deadline after the conversion buffer's window had closed. DIN_A was launched on CLK rising and had half a period, less pcg_clkbuf's delay, to reach chain A's conversion buffer before PC_B rose, and DIN_B likewise on CLK falling. The routed pcg_bist puts DIN 0.84 to 0.88 ns after CLK with the slow Liberty, 0.42 ns of it in the clock tree. With that delay `signoff sim signoff/pcg.toml system --corner tt,slow_hot,slow_cold,fast_cold` gave 23 bit errors (good_a 21, good_b 20) at tt and the slow corners and none at fast_cold, so each bit was taken one cycle late where the logic is slow and on time where it is fast. Each DIN register now runs on the edge on which its conversion buffer's phase rises, just after the window has closed, so DIN has a whole period less the clock buffer's and the tree's delay, and both latencies went from 3 to 4. The same command then gave no bit error at any corner, nor at the four crossings. Stepping the delay by 50 ps left 172 ps of margin for DIN_B at slow_hot and more everywhere else (doc/logic.md, DIN budget), and the SDC now times DIN at the block's pins against that window.
 - ngspice's `let` reads `>` as an output redirect, so comparisons use `gt`. `meas` does not accept `v(pc,pc_b)`, so the difference is taken with `let`. Kit devices are subcircuits and need an X prefix.
 - The drift bench read drift_temp as met at slow_hot and slow_cold, where the generator does not start. Its records measured the ring-down that follows the release of the clamps. Drift and phase records now give a figure only while the swing stays above 70% of VDD from 100 ns to the end of the record.
 - The load check never printed p_vddd_uw and p_vcc_uw, because v(vddd) and v(vcc) were not saved and the power expressions failed.
