@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). The fifth candidate (fixture/class_b3.sp, a level-regulated pull-up and a ranged DAC) was reviewed the same way, with time-domain probes of EN, code and range steps and shorts of the phases (L1 to L8). The eighth (fixture/class_b6.sp), which adds supply compensation and a code low-pass to the DAC, was reviewed the same way (M1 to M7). The tenth (fixture/class_b8.sp), which takes the compensation from IREF, resets the slow nodes on EN and precharges X, was reviewed the same way, with mismatch seeds, resistor corners, supply steps and short EN pulses (N1 to N8). A run of the system bench with the logic's routed delay found D1. Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
+The plan was reviewed before any design work, and every finding was serious enough to change the plan. A second reading of the plan and the specification added two cases (S1 and S2). The first integrated circuit was then read as netlists and probed at single corners (V1 to V6), the revised plan was read again (W1 to W5), and the rebuilt core was reviewed as a topology before it was built, on a lumped fixture at the four corners and their crossings (C1 to C9). The landed, drawn core was then probed at single corners and the revised tuning plan read again (X1 to X6), and the range switch's terminal precharge was reviewed as a topology on the whole generator and on the cell alone before it was drawn (P1 to P4). The record of the class-B attempts was then checked against an ideal-drive bound on the lumped fixture (Y1 to Y4), and the revised class-B plan read against it (Z1 to Z5). The fourth class-B candidate (fixture/class_b2.sp) was then reviewed as a topology on the lumped fixture before any build, with the DAC, EN, code and range changes worked through it (B1 to B7). The fifth candidate (fixture/class_b3.sp, a level-regulated pull-up and a ranged DAC) was reviewed the same way, with time-domain probes of EN, code and range steps and shorts of the phases (L1 to L8). The eighth (fixture/class_b6.sp), which adds supply compensation and a code low-pass to the DAC, was reviewed the same way (M1 to M7). The tenth (fixture/class_b8.sp), which takes the compensation from IREF, resets the slow nodes on EN and precharges X, was reviewed the same way, with mismatch seeds, resistor corners, supply steps and short EN pulses (N1 to N8). A run of the system bench with the logic's routed delay found D1, and a range step at slow_cold found D2. Each row gives the failing case, the fix and the run that covers it. A state of "pending" means that the row's figure is printed but not met yet, or that the part is not built, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -511,3 +511,9 @@ The plan was reviewed before any design work, and every finding was serious enou
      - Each DIN launches as its phase rises, with one more edge of latency.
      - System bench with the routed delay.
      - built
+   * - D2
+     - At slow_cold the frequency settles more slowly after RANGE falls, so the documented 30 ns holds at tt only.
+     - minor
+     - The README and datasheet limit the claim to tt.
+     - The range-step bench, not rerun for this row.
+     - documented

@@ -83,7 +83,7 @@ The swings and currents above are defined as follows:
 | kick_amplitude_ns | time from a 400 ohm load across the tank for about 2 ns to the end of the last one-period peak-to-peak of PC - PC_B more than 5% from its value before the load |
 | least_step_lsb | least rise of IBIAS from one code to the next into the gyrator's bias diode, over the mean step |
 
-A RANGE change on the running generator (`make range-step`, outside CI, schematic core) settles its frequency within 30 ns in both directions. The off switch terminals stay above -0.09 V after EN rises, after RANGE falls and after a 20 ns pulse of RANGE, and they are within 10% of VDD of mid-rail within 10 ns, at every corner (`signoff sim steps/pcg_steps.toml range_step` at the four corners, doc/failures.md). The crossings (`make crossings`, extracted core) keep every row but the tuning range and the gyrator rows, and doc/crossings.md gives their figures.
+At tt a RANGE change on the running generator (`make range-step`, outside CI, schematic core) settles its frequency within 30 ns in both directions. At slow_cold a change from RANGE=1 to RANGE=0 takes longer. The off switch terminals stay above -0.09 V after EN rises, after RANGE falls and after a 20 ns pulse of RANGE, and they are within 10% of VDD of mid-rail within 10 ns, at every corner (`signoff sim steps/pcg_steps.toml range_step` at the four corners, doc/failures.md). The crossings (`make crossings`, extracted core) keep every row but the tuning range and the gyrator rows, and doc/crossings.md gives their figures.
 
 ## Simulation time
 

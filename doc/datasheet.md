@@ -93,7 +93,7 @@ With EN low a PMOS header opens the PMOS pair, every bias of the DAC and the cor
 
 ![Start-up from EN](pcg_startup.png)
 
-A RANGE change on the running generator settles its frequency within 30 ns in both directions. After RANGE falls, or after EN rises in the high range, the off switch's terminals are precharged to mid-rail and never go below -0.09 V (`make range-step` and the same bench at the four corners, schematic core).
+At tt a RANGE change on the running generator settles its frequency within 30 ns in both directions. At slow_cold a change from RANGE=1 to RANGE=0 takes longer. After RANGE falls, or after EN rises in the high range, the off switch's terminals are precharged to mid-rail and never go below -0.09 V (`make range-step` and the same bench at the four corners, schematic core).
 
 ## Model
 
