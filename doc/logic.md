@@ -43,7 +43,6 @@ Each chain has a two-flop reset synchroniser on its own edge, chain A's on CLK r
 
 A release close to an edge may be taken by that edge or by the next one, and it may leave the first flop metastable. The second flop has a whole period to resolve it, and every register of the chain leaves reset on the same edge of its own clock. The bench can therefore release the reset at any time, with CLK running.
 
-
 ## DIN budget
 
 We measured each DIN's window on the system bench at the 600 MHz setting by stepping the d_cosim delay of pcg_bist in 50 ps steps (`signoff sim signoff/pcg.toml system --corner CORNER --at logic_delay=...`) and reading din_a_delay_ps and din_b_delay_ps, the DIN edge at pcg_top's pin after its launch edge at the CLK pin. The latest settling is the last step at which all 32 bits of the chain came through, and the next step lost bits. From some later step on, the chain took every bit one period late, so a change that comes that late after one launch edge, less a period, leaves the window that has just closed alone. That is the earliest change, negative where it lies before the launch edge. Neither edge is known closer than the 50 ps step, and each figure is on the safe side of it.
@@ -55,7 +54,7 @@ We measured each DIN's window on the system bench at the 600 MHz setting by step
 | slow_cold | 532.2 | 1327, -451 | 1230, -499 | 1054, 1055 | 274, 175 |
 | fast_cold | 628.6 | 1434, -107 | 1336, -205 | 401, 403 | 1033, 933 |
 
-The routed delay is pcg_bist's latest from CLK to DIN, 0.876 ns with the slow Liberty, at tt and the slow corners, and its earliest, 0.317 ns with the fast Liberty, at fast_cold. DIN_B's window is shorter than DIN_A's because pcg_clkbuf's output is high for less than half the period (714 of 1828 ps at slow_hot), so CLK rises later after PC than it falls after PC_B. Every change comes at least 0.5 ns after the earliest change that the window allows.
+The routed delay is pcg_bist's latest from CLK to DIN, 0.876 ns with the slow Liberty, at tt and the slow corners, and its earliest, 0.317 ns with the fast Liberty, at fast_cold. DIN_B's window is shorter than DIN_A's because CLK rises later after PC's mid-rail crossing than it falls after PC_B's. Both windows close at about the same point of their phase's rise, between 223 and 275 ps ahead of its mid-rail crossing at slow_hot (setup_a_ps and setup_b_ps at the last passing and the first failing step). Every change comes at least 0.5 ns after the earliest change that the window allows.
 
 Note that the latest settling is tied to the next rise of the phase, so it shrinks by as much as the period does. At slow_hot DIN_B's 172 ps of margin is used up at about 604 MHz, and at slow_cold its 175 ps at about 587 MHz. The generator reaches neither at those corners today (547.2 and 532.7 MHz at code 15 of the high range).
 
