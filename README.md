@@ -108,6 +108,8 @@ The whole `.ci/run` on a clean clone of 5b02777, whose benches, configurations a
 
 The model bench's code windows were then cut from 26 to 20 ns, so its records run 444 ns (doc/failures.md, CI time, a third time). The whole `.ci/run` on a clean clone of dc093b2 with an empty HOME then took 35.4 minutes of wall time and 174.4 CPU minutes of user time (0.9 minutes of system time). Its sums of run times were tuning 1,826 s, phase 1,488 s, drift 1,065 s, gyrator 1,186 s, system 546 s, startup 372 s and dac 6 s, the faults took 178 s and the core's own configuration 398 s, and the model bench printed 656, 572, 577 and 689 CPU seconds at tt, slow_hot, slow_cold and fast_cold. The other benches ran 7 to 19% faster than in the run of 5b02777, so of the 29.4 minutes gained about 7.5 come from the model bench and the rest from the host.
 
+The whole `.ci/run` on a clean clone of b54e565, whose benches differ from those of dc093b2 only in the system bench's logic delay and DIN figures, took 41.3 minutes of wall time and 200.1 CPU minutes of user time (1.0 minute of system time), at the budget. Its sums of run times were tuning 2,225 s, phase 1,838 s, drift 1,234 s, gyrator 1,267 s, system 619 s, startup 440 s and dac 6 s, the faults took 192 s and the core's own configuration 435 s, and the model bench printed 732, 632, 624 and 774 CPU seconds at tt, slow_hot, slow_cold and fast_cold. Every bench took 7 to 24% longer than in the run of dc093b2, the system bench 13%, so the difference is again the host's.
+
 ## Running
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (read_slang built in) and KLayout, OpenVAF, python3 with numpy and scipy, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
