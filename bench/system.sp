@@ -15,8 +15,8 @@ vreset reset 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 * One threshold, because an input between two thresholds reaches Icarus as x, and 0-x-1 counts as two clock edges.
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
-* pcg_bist's latest delay from CLK to DIN at its pins, clock tree included, from the routed block timed
-* on its SPEF (bash flow/run.sh): the slow Liberty's up to 1.2 V and the fast one's earliest at 1.32 V.
+* pcg_bist's delay from CLK to DIN at its pins, clock tree included, from the routed block timed on its
+* SPEF (bash flow/run.sh): the latest with the slow Liberty up to 1.2 V, the earliest with the fast one at 1.32 V.
 .param logic_delay={vdd > 1.26 ? 317p : 876p}
 .model bist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pcg_bist.vvp"] delay={logic_delay}
 asample [sense_clk sense_a sense_b reset] [d_clk d_dout_a d_dout_b d_reset] to_logic

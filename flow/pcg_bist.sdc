@@ -27,9 +27,10 @@ set_input_delay {*}$outside -min 0.0 [get_ports {in[2]}]
 
 # PATTERN OUTPUTS
 # Each DIN is launched as its conversion buffer's phase rises and must settle before the window of the next
-# rise closes. The window was measured on the system bench at the 600 MHz setting, at the block's pins
-# against CLK at its pin, so these two ports take no reference pin and the clock tree counts against them.
-# The output delays turn the latest settling into a required time at this clock's period.
+# rise closes. The window was measured at pcg_top's pins on the system bench at the 600 MHz setting and moved
+# to this block's pins by the delay of the bench's buffers on CLK and DIN. It is counted from CLK at the
+# port, so these two ports take no reference pin and the clock tree counts against them. The output delays
+# turn the latest settling into a required time at this clock's period.
 set din_a_settle 1.14
 set din_b_settle 1.04
 set din_change 0.19
